@@ -1,0 +1,51 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIG := signoff/vtt.toml
+
+# The kit's magicrc and .spiceinit read PDK, whose default on this machine is another kit.
+export PDK := ihp-sg13g2
+export PYTHONDONTWRITEBYTECODE := 1
+
+ALL_CELLS := $(shell $(PYTHON) -m vtt.build --list)
+CELLS ?= $(ALL_CELLS)
+NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
+SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
+
+.PHONY: all cells views install unit signoff test clean
+.SECONDARY:
+
+all: cells
+
+cells:
+	@$(MAKE) --no-print-directory -j$(JOBS) build/lef/vtt_site.lef $(NAMES:%=build/gds/%.gds)
+	signoff extract $(CONFIG) $(NAMES)
+
+build/lef/vtt_site.lef: tech/template.yaml vtt/lef.py vtt/template.py
+	$(PYTHON) -m vtt.build --sites
+
+build/gds/vtt_%.gds: cells/vtt_%.py $(SOURCES)
+	$(PYTHON) -m vtt.build vtt_$*
+
+views:
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+install:
+	bash tools/install.sh
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Each stage prints its elapsed time, so that a budget overrun shows in the CI log.
+test:
+	@bash tools/stage.sh install $(MAKE) --no-print-directory install
+	@bash tools/stage.sh unit $(MAKE) --no-print-directory unit
+	@bash tools/stage.sh cells $(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)"
+	@bash tools/stage.sh pending cat signoff/pending
+	@bash tools/stage.sh signoff signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+SITES = 1
+
+
+def draw(cell):
+    pass

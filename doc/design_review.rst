@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of the library was reviewed before any design work, and a second set of cases was
+found later by reading the plan and the specification. This table keeps each finding with
+the fix that the plan took and the test or run that covers it. Where that test belongs to a
+part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The WELL island cleared only the cell's side edges. The row above shares the VDD
+       edge and a mirrored driver below shares the VSS edge, so in a 3.36 um row the island
+       could be only 0.66 um tall.
+     - high
+     - Double-height drivers (6.72 um, VSS at both edges) with the island from 0.90 to
+       5.82 um, 1.80 um from the side edges. No cell's NWell passes its edges.
+     - The template's half is in place: every row cell's NWell stops at its edges, and
+       sign-off's abutment check lays rows side by side and mirrored (``make test``). The
+       array of stacked and mirrored drivers and the routed block come with the driver
+       layout and the block.
+   * - 2
+     - ``[[rebuilt]]`` compared each committed view with itself, because the generators
+       wrote into ``lef/``. A stale committed LEF passed.
+     - high
+     - Generators write only under ``build/``, ``make views`` copies into ``lef/``, and
+       ``[[rebuilt]]`` compares the two.
+     - The fault ``stale_committed_lef`` (``tests/faults/stale_site_lef.patch``) leaves the
+       committed site LEF at 3.78 um in sign-off's copy and must fail ``rebuilt``. It runs
+       in every ``signoff run``.
+   * - 3
+     - With the bus at 1.44 V and VDD up, the net current into VDD is negative, so a lone
+       maximum on it fails a correct cell.
+     - high
+     - The tolerant figure is the current drawn from the bus, and rows that may read
+       slightly negative have a minimum.
+     - Comes with the tolerant bench: its unit test checks the sign against a hand
+       calculation.
+   * - 4
+     - Enabling the driver while the bus source holds 1.44 V, and the first fast fall from
+       1.44 V, overstressed devices, so one 1.32 V limit over the whole run failed a
+       correct cell.
+     - high
+     - The bench releases the bus onto 600 fF before it enables the driver. DC stress is
+       judged against 1.32 V and peaks against 1.44 V.
+     - Comes with the tolerant bench and its phases.
+   * - 5
+     - The 10 nA failsafe limit was judged only at tt 25 C and ss 125 C, while tt 125 C and
+       ff 125 C leak more.
+     - medium
+     - Rows at 125 C at both corners. ff 125 C stays in the pending list until a fast
+       corner exists.
+     - The locked rows at 125 C, once the driver is built. ``corner:fast`` stays pending.
+   * - 6
+     - ABC aborts when it maps a mux tree onto a library with no two-input gate.
+     - high
+     - Our own Yosys script maps the tree with ``muxcover`` and a techmap, and hands the
+       netlist to the flow through ``SYNTH_NETLIST_FILES``.
+     - Comes with ``make block`` and a test that the netlist holds only library cells.
+   * - 7
+     - The flow's synthesis runs ``check -assert``, which rejects a net with four
+       three-state drivers.
+     - high
+     - As in 6.
+     - Comes with ``make block``.
+   * - 8
+     - ``make cells`` did not extract, so a bench had no netlist on a fresh checkout and
+       read a stale one after a layout edit.
+     - medium
+     - ``make cells`` ends with ``signoff extract``. A bench refuses a netlist whose GDS is
+       older than its layout source, and extracts again a netlist older than its GDS or
+       schematic.
+     - ``make cells`` in ``make test``. The unit test ``test_stale_in_both_orders`` covers
+       the age comparison. The test that touches a GDS and expects the bench to rebuild
+       comes with the failsafe bench.
+   * - 9
+     - Characterisation did not fit 15 minutes on 2 cores.
+     - high
+     - Stop time and step follow each point's slew and load, enable and disable share a
+       transient, the grid may be reduced, and the stage has 20 minutes.
+     - Comes with the characteriser. ``make test`` prints each stage's time.
+   * - 10
+     - ``tapcell -distance 36`` leaves the first 36 um of a row without a tap, more than
+       20 um from a tie (LU.a, LU.b).
+     - medium
+     - ``vtt_tap_1`` is also the endcap, and the distance keeps every active within 20 um
+       of a tie. Sign-off runs the kit's full deck, latch-up rules on, on the routed block.
+     - Sign-off's DRC places each cell between taps now. The routed block comes with
+       ``make block``.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with nothing
+simulated. All three concern the failsafe driver, which is not drawn yet, so each is
+written into the driver's design and kept in the pending list under the part that will
+test it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - What the plan takes
+     - Where it stands
+   * - 1
+     - Row cells rely on the row NWell reaching a tap. A driver has no row NWell in its
+       island columns or in the 1.80 um up to its side edge, so ``vtt_inv_1`` between two
+       drivers has a floating well, and ``vtt_fill_1`` there is a well narrower than NW.a.
+       Cell DRC places each cell between taps and cannot show it.
+     - Each driver carries row NWell to both side edges, tied to VDD inside it and 1.80 um
+       from the island, as written in the template document. Driver, inv_1, driver and
+       driver, fill_1, driver arrays join the abutment cases.
+     - Not built yet, listed under ``cell:vtt_ebufnft_2`` and ``cell:vtt_ebufnft_4``.
+   * - 2
+     - With VDD off and the bus at 1.44 V, the gates of MN1, MP4, MP5 and MN5 sit at 0 V
+       with their Z terminal at 1.44 V, and MP5 pulls b to 1.44 V across MN3. That is
+       1.44 V of DC stress against the 1.32 V limit, which no sizing changes. No locked
+       row covers the state, because the failsafe rows use a 1.2 V bus and the tolerant
+       rows VDD at 1.2 V.
+     - The sizing study decides between biasing the VDD-gated devices from the bus when
+       VDD is off and stating a 1.2 V limit for an unpowered bus in the cell's datasheet,
+       and adds stress rows at VDD = 0 with a 1.44 V bus to the project's configuration.
+     - Not built yet, listed under ``study:ebufnft_sizing``.
+   * - 3
+     - MP6, gated by pg, connects WELL to Z as soon as A rises, while Z is still low, and
+       MP2 weakens as Z rises. The case estimates that WELL falls to about 0.6 to 0.7 V, so
+       the source junction of MP1 is forward biased during a slow edge into 600 fF. The
+       margin is judged only at DC with the driver disabled.
+     - The sizing study gates MP6 from VDD instead, which still turns it on when VDD is
+       off, and reports the worst WELL margin over driven edges into 600 fF with a limit
+       in the project's configuration.
+     - Not built yet, listed under ``study:ebufnft_sizing``.

@@ -1,0 +1,65 @@
+Row template
+============
+
+Every VTT cell sits on one template, kept in ``tech/template.yaml`` and read by the
+generators, so a cell's layout source never repeats its numbers. A row is 3.36 um tall,
+eight Metal1 tracks of 0.42 um, which is below the kit's 3.78 um. Cells are whole numbers
+of the 0.48 um site ``vtt_site``. The failsafe drivers use the double-height site
+``vtt_site_2h``, 6.72 um tall with VSS at both edges.
+
+Rows and rails
+--------------
+
+The rails are Metal1, 0.44 um wide and centred on the cell's top (VDD) and bottom (VSS)
+edges, like the kit's. NMOS devices stand on the lower row and PMOS devices on the upper
+one. The rows' limits follow from the rules that bind them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Set by
+   * - NMOS active
+     - 0.37 to 1.19 um
+     - Metal1 on the drains keeps M1.e (0.22 um) from the VSS rail; NW.d from the well
+   * - NWell and pSD edge
+     - 1.50 um
+     - the same in every row cell, so that neighbours merge
+   * - PMOS active
+     - 1.81 to 2.99 um
+     - NW.c below and Metal1 clearance from the VDD rail above
+   * - Metal1 pin tracks
+     - 0.84, 1.26, 1.68, 2.10 and 2.52 um
+     - a 0.16 um wire on them keeps M1.e from both rails
+   * - Metal2 pin tracks
+     - x = 0.24 + 0.48 k
+     - the site pitch
+
+NWell and pSD run from the well edge to the top edge, and stop exactly at the cell's side
+edges. A row of cells therefore has one continuous well, and a mirrored row above shares it
+across the VDD rail. No device's active comes within 0.11 um of a side edge (half of Act.b).
+
+Taps
+----
+
+Row cells have no well ties of their own. ``vtt_tap_1`` ties the row NWell to VDD and the
+substrate to VSS. It is also the endcap, and it stands at both ends of every row and at a
+pitch that keeps every active within 20 um of a tie of its well (LU.a and LU.b). It is two
+sites wide because its n-tap must keep 0.24 um of NWell on every side (NW.e) when it ends
+a row. The n-tap sits in a band cut out of the pSD across the whole cell, which the
+neighbours' pSD closes, and the band is tall enough for the minimum enclosed pSD area
+(pSD.l). The p-tap has its own pSD, kept 0.16 um inside the side edges so that two taps
+side by side keep pSD.b.
+
+Well continuity around the failsafe drivers
+-------------------------------------------
+
+The failsafe drivers are not drawn yet, and the rule below is part of their design. A row
+cell relies on the row NWell reaching a tap. The WELL island of a driver takes its own
+columns with no row NWell, and 1.80 um of PWell to the side edges (NW.b1). If a driver also
+had no row NWell near its sides, a cell placed between two drivers would have a well that
+reaches no tap, and a ``vtt_fill_1`` there would be an isolated well narrower than NW.a.
+Each driver therefore carries a strip of row NWell at both side edges, tied to VDD inside
+the driver and kept 1.80 um from the island. Arrays of driver, ``vtt_inv_1``, driver and of
+driver, ``vtt_fill_1``, driver go into the abutment cases when the drivers are drawn.

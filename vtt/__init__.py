@@ -1,0 +1,15 @@
+"""VTT, a dense SG13G2 cell library with failsafe tri-state drivers."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+PREFIX = "vtt_"
+
+
+def full_name(name):
+    return name if name.startswith(PREFIX) else PREFIX + name
+
+
+def short_name(name):
+    return name[len(PREFIX):] if name.startswith(PREFIX) else name

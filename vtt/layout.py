@@ -1,0 +1,265 @@
+"""Places the kit's devices on the template and draws the wiring of a cell."""
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+
+from vtt import layers, magic
+from vtt.template import load as load_template
+
+DBU = 0.001
+CONTACT = 0.16
+ACTIVE_ENCLOSURE = 0.07
+POLY_ENCLOSURE = 0.07
+METAL1_WIDTH = 0.16
+METAL1_ENDCAP = 0.05
+METAL1_MIN_AREA = 0.09
+VIA1 = 0.19
+METAL2_ENDCAP = 0.05
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Device:
+    """One placed device, with its shapes in cell coordinates."""
+
+    def __init__(self, name, spec, shapes, dx, dy):
+        self.name = name
+        self.spec = spec
+        self.shapes = {layer: [b.moved(dx, dy) for b in boxes] for layer, boxes in shapes.items()}
+        self.offset = (dx, dy)
+
+    @property
+    def active(self):
+        boxes = self.shapes[layers.ACTIV]
+        return boxes[0]
+
+    @property
+    def gates(self):
+        """Gate poly strips, left to right."""
+        return sorted(self.shapes.get(layers.GATPOLY, []), key=lambda b: b.left)
+
+    @property
+    def columns(self):
+        """Source and drain Metal1 strips, left to right."""
+        return sorted(self.shapes.get(layers.METAL1, []), key=lambda b: b.left)
+
+
+class Cell:
+    def __init__(self, name, sites, folder, template=None, rows=1, psd=True):
+        self.name = name
+        self.template = template or load_template()
+        self.sites = sites
+        self.rows = rows
+        self.folder = Path(folder)
+        self.psd = psd
+        self.width = self.template.width(sites)
+        self.height = self.template.height * rows
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.devices = []
+        self.pins = []
+        self.psd_holes = []
+
+    # drawing
+
+    def rect(self, layer, x1, y1, x2, y2):
+        shape = box(x1, y1, x2, y2)
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
+        return shape
+
+    def metal1(self, x1, y1, x2, y2):
+        return self.rect(layers.METAL1, x1, y1, x2, y2)
+
+    def metal2(self, x1, y1, x2, y2):
+        return self.rect(layers.METAL2, x1, y1, x2, y2)
+
+    def poly(self, x1, y1, x2, y2):
+        return self.rect(layers.GATPOLY, x1, y1, x2, y2)
+
+    def contact(self, x, y):
+        h = CONTACT / 2
+        return self.rect(layers.CONT, x - h, y - h, x + h, y + h)
+
+    def gate_contact(self, x, y):
+        """Poly pad with one contact at (x, y); returns the Metal1 pad, which stays under the minimum area."""
+        h = CONTACT / 2
+        self.contact(x, y)
+        self.poly(x - h - POLY_ENCLOSURE, y - h - POLY_ENCLOSURE, x + h + POLY_ENCLOSURE, y + h + POLY_ENCLOSURE)
+        return self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
+
+    def via1(self, x, y):
+        h = VIA1 / 2
+        self.rect(layers.VIA1, x - h, y - h, x + h, y + h)
+        self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
+        return self.metal2(x - h, y - h - METAL2_ENDCAP, x + h, y + h + METAL2_ENDCAP)
+
+    # devices
+
+    def device(self, name, model, w, x, nf=1, l=0.13, align=None):
+        """Places a device with its active's left edge at x on its template row."""
+        spec = magic.DeviceSpec(model, w, l, nf)
+        gds = magic.generate([spec], self.folder / "devices")[spec.key]
+        shapes = _read_device(gds)
+        if layers.ACTIV not in shapes:
+            raise LayoutError(f"{gds}: the generated device has no Activ")
+        active = shapes[layers.ACTIV][0]
+        t = self.template
+        if align is None:
+            align = "bottom" if model.endswith("nmos") else "top"
+        if align == "bottom":
+            y = (t.nmos_row.bottom if model.endswith("nmos") else t.pmos_row.bottom) - active.bottom
+        elif align == "top":
+            y = (t.nmos_row.top if model.endswith("nmos") else t.pmos_row.top) - active.top
+        else:
+            raise LayoutError(f"{name}: align must be 'bottom' or 'top', not {align!r}")
+        placed = Device(name, spec, shapes, x - active.left, y)
+        row = t.nmos_row if model.endswith("nmos") else t.pmos_row
+        if placed.active.bottom < row.bottom - 1e-6 or placed.active.top > row.top + 1e-6:
+            raise LayoutError(f"{self.name}/{name}: active {placed.active.bottom:.3f} to "
+                              f"{placed.active.top:.3f} leaves its row {row.bottom} to {row.top}")
+        if placed.active.left < t.side_clearance - 1e-6 or placed.active.right > self.width - t.side_clearance + 1e-6:
+            raise LayoutError(f"{self.name}/{name}: active comes within {t.side_clearance} um of a side edge")
+        for layer, boxes in placed.shapes.items():
+            for b in boxes:
+                self.top.shapes(self.layout.layer(*layer)).insert(b)
+        self.devices.append(placed)
+        return placed
+
+    def nmos(self, name, w, x, nf=1, **options):
+        return self.device(name, "sg13_lv_nmos", w, x, nf, **options)
+
+    def pmos(self, name, w, x, nf=1, **options):
+        return self.device(name, "sg13_lv_pmos", w, x, nf, **options)
+
+    # ties
+
+    def ntap(self, x1, x2):
+        """NWell tie in a pSD-free band across the cell, joined to VDD."""
+        t = self.template
+        self.psd_holes.append(box(0, t.ntap.bottom - t.tap_psd_space, self.width, t.ntap.top + t.tap_psd_space))
+        return self._tie(x1, x2, t.ntap.bottom, t.ntap.top, self.height)
+
+    def ptap(self, x1, x2):
+        """Substrate tie above the VSS rail, joined to it, in its own pSD."""
+        t = self.template
+        active = self._tie(x1, x2, t.ptap.bottom, t.ptap.top, 0.0)
+        inset = t.ptap_psd_inset
+        grow = t.tap_psd_space
+        self.rect(layers.PSD, inset, active.bottom - grow, self.width - inset, active.top + grow)
+        return active
+
+    def _tie(self, x1, x2, y1, y2, rail):
+        active = self.rect(layers.ACTIV, x1, y1, x2, y2)
+        pitch = CONTACT + 0.18
+        count = max(1, int((x2 - x1 - 2 * ACTIVE_ENCLOSURE + 0.18) // pitch))
+        span = count * pitch - 0.18
+        start = (x1 + x2) / 2 - span / 2 + CONTACT / 2
+        yc = (y1 + y2) / 2
+        for k in range(count):
+            self.contact(start + k * pitch, yc)
+        h = CONTACT / 2
+        if rail > yc:
+            self.metal1(x1, yc - h - METAL1_ENDCAP, x2, rail)
+        else:
+            self.metal1(x1, rail, x2, yc + h + METAL1_ENDCAP)
+        return active
+
+    # pins
+
+    def pin(self, name, x1, y1, x2, y2, metal="Metal1"):
+        drawing, pin, text = layers.METALS[metal]
+        shape = self.rect(drawing, x1, y1, x2, y2)
+        if shape.width() * shape.height() < METAL1_MIN_AREA - 1e-9:
+            raise LayoutError(f"{self.name}: pin {name} is {shape.width() * shape.height():.4f} um2, "
+                              f"under the Metal1 minimum area (M1.d)")
+        self.rect(pin, x1, y1, x2, y2)
+        label = db.DText(name, db.DTrans(shape.center().x, shape.center().y))
+        self.top.shapes(self.layout.layer(*text)).insert(label)
+        self.pins.append(name)
+        return shape
+
+    # rails, wells and boundary
+
+    def _frame(self):
+        t = self.template
+        half = t.rail_half
+        for k in range(self.rows + 1):
+            y = k * t.height
+            net = "VSS" if k % 2 == 0 else "VDD"
+            self.pin(net, 0, y - half, self.width, y + half)
+        for k in range(self.rows):
+            base = k * t.height
+            if k % 2 == 0:
+                low, high = base + t.well_edge, base + t.height
+            else:
+                low, high = base, base + t.height - t.well_edge
+            self.rect(layers.NWELL, 0, low, self.width, high)
+            if self.psd:
+                implant = db.Region(db.DBox(0, low, self.width, high).to_itype(DBU))
+                for hole in self.psd_holes:
+                    implant -= db.Region(hole.to_itype(DBU))
+                self.top.shapes(self.layout.layer(*layers.PSD)).insert(implant)
+        self.rect(layers.PR_BOUNDARY, 0, 0, self.width, self.height)
+
+    def write(self, path):
+        self._frame()
+        for layer in (layers.METAL1, layers.GATPOLY, layers.ACTIV, layers.PSD, layers.NWELL, layers.METAL2):
+            index = self.layout.layer(*layer)
+            region = db.Region(self.top.shapes(index))
+            region.merge()
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(region)
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+def _read_device(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    if top is None:
+        raise LayoutError(f"{gds}: no top cell")
+    top.flatten(True)
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        key = (info.layer, info.datatype)
+        if key not in layers.DEVICE:
+            continue
+        for shape in top.each_shape(index):
+            if shape.is_text():
+                continue
+            shapes.setdefault(key, []).append(shape.dbbox())
+    return shapes
+
+
+def load_source(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no layout source {path}")
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name in ("SITES", "draw"):
+        if not hasattr(module, name):
+            raise LayoutError(f"{path}: layout source defines no {name}")
+    return module
+
+
+def build(name, source, gds, folder, template=None):
+    module = load_source(source)
+    cell = Cell(name, module.SITES, folder, template, rows=getattr(module, "ROWS", 1),
+                psd=getattr(module, "PSD", True))
+    module.draw(cell)
+    return cell.write(gds)

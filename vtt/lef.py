@@ -1,0 +1,159 @@
+"""LEF abstracts written from a cell's GDS."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from vtt import layers
+from vtt.template import load as load_template
+
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+CLASSES = {"row": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+class LefError(RuntimeError):
+    pass
+
+
+def _number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _rects(region):
+    """A region as rectangles, cut along y so that each rectangle keeps its full width."""
+    pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    return sorted((p.bbox() for p in pieces.each()), key=lambda b: (b.bottom, b.left))
+
+
+def read_cell(gds, name):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LefError(f"no GDS for {name}: {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: not a readable GDS: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds}: no cell named {name}")
+    return layout, cell
+
+
+def abstract(gds, name, pins, kind="row", template=None):
+    """Returns the LEF text of one cell.
+
+    pins maps each signal pin to its direction; VDD and VSS are added.
+    """
+    template = template or load_template()
+    layout, cell = read_cell(gds, name)
+    dbu = layout.dbu
+
+    boundary = layout.find_layer(*layers.PR_BOUNDARY)
+    if boundary is None or cell.bbox_per_layer(boundary).empty():
+        raise LefError(f"{gds}: {name} has no prBoundary ({layers.PR_BOUNDARY[0]}/{layers.PR_BOUNDARY[1]})")
+    frame = cell.bbox_per_layer(boundary)
+    if frame.left != 0 or frame.bottom != 0:
+        raise LefError(f"{gds}: the prBoundary of {name} does not start at the origin")
+    width, height = frame.width() * dbu, frame.height() * dbu
+    rows = round(height / template.height)
+    if abs(rows * template.height - height) > 1e-6 or rows < 1:
+        raise LefError(f"{gds}: {name} is {height:.3f} um tall, not a whole number of rows")
+    site = template.site_name if rows == 1 else template.double_site_name
+
+    expected = dict(pins)
+    expected.update({"VDD": "INOUT", "VSS": "INOUT"})
+    found = {}
+    obstructions = {}
+    for metal, (drawing, _, text) in layers.METALS.items():
+        index = layout.find_layer(*drawing)
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index))
+        region.merge()
+        labels = []
+        text_index = layout.find_layer(*text)
+        if text_index is not None:
+            for item in cell.begin_shapes_rec(text_index).each():
+                if item.shape().is_text():
+                    labels.append((item.shape().text_string, item.trans() * item.shape().text_pos))
+        for polygon in region.each():
+            names = {label for label, point in labels
+                     if polygon.inside(point) or _on_edge(polygon, point)}
+            if len(names) > 1:
+                raise LefError(f"{gds}: {metal} shape at {polygon.bbox()} carries labels {sorted(names)}")
+            piece = db.Region(polygon)
+            if names:
+                label = names.pop()
+                if label not in expected:
+                    raise LefError(f"{gds}: label {label} on {metal} is not a pin of {name}")
+                found.setdefault(label, {}).setdefault(metal, db.Region()).insert(piece)
+            else:
+                obstructions.setdefault(metal, db.Region()).insert(piece)
+
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise LefError(f"{gds}: {name} has no labelled shape for {', '.join(missing)}")
+
+    lines = [f"MACRO {name}",
+             f"  CLASS {CLASSES[kind]} ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {_number(width)} BY {_number(height)} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {site} ;"]
+    for pin in list(pins) + ["VDD", "VSS"]:
+        lines.append(f"  PIN {pin}")
+        lines.append(f"    DIRECTION {expected[pin]} ;")
+        lines.append(f"    USE {POWER.get(pin, 'SIGNAL')} ;")
+        if pin in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal, region in found[pin].items():
+            lines.append(f"      LAYER {metal} ;")
+            for rect in _rects(region):
+                lines.append("        RECT " + " ".join(_number(v * dbu) for v in
+                                                         (rect.left, rect.bottom, rect.right, rect.top)) + " ;")
+        lines.append("    END")
+        lines.append(f"  END {pin}")
+    if obstructions:
+        lines.append("  OBS")
+        for metal, region in obstructions.items():
+            lines.append(f"    LAYER {metal} ;")
+            for rect in _rects(region):
+                lines.append("      RECT " + " ".join(_number(v * dbu) for v in
+                                                       (rect.left, rect.bottom, rect.right, rect.top)) + " ;")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def _on_edge(polygon, point):
+    probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+    return polygon.touches(probe)
+
+
+def header(generator, source):
+    return (f"# Generated by {generator} from {source}. Do not edit.\n"
+            "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n")
+
+
+def write(path, text, generator, source):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header(generator, source) + text + "END LIBRARY\n")
+    return path
+
+
+def sites(template=None):
+    t = template or load_template()
+    lines = []
+    for name, width, height in ((t.site_name, t.site_width, t.height),
+                                (t.double_site_name, t.double_site_width, t.double_height)):
+        lines += [f"SITE {name}",
+                  "  CLASS CORE ;",
+                  f"  SYMMETRY {t.site_symmetry} ;",
+                  f"  SIZE {_number(width)} BY {_number(height)} ;",
+                  f"END {name}", ""]
+    return "\n".join(lines)

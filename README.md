@@ -1,0 +1,40 @@
+# VTT
+
+VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail. The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
+
+Every cell is drawn by our own generators. Magic draws the transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Characterisation, the failsafe driver and the routed block come with later work, and `signoff/pending` lists every part that is not built yet.
+
+## Setting up and running
+
+On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two commands build and check everything:
+
+```
+make cells     # every cell's GDS, LEF and extracted netlist, in parallel
+make test      # installs what is missing, unit tests, cells, then signoff run
+```
+
+`make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`. `make views` copies the built LEF files into the committed `lef/`, and sign-off fails when a committed view differs from a fresh build.
+
+A bench runs on a cell's extracted netlist and prints its figures as `name = value`:
+
+```
+python -m vtt.sim tap_1 --bench rails --corner slow
+```
+
+## Sign-off
+
+The library is judged by `signoff`, a tool installed on the machine and not part of this repository. `make test` ends with `signoff run signoff/vtt.toml`, whose last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
+
+The specification's limits and corners are in `signoff/vtt.limits.toml`, a locked copy that the project does not edit.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `tech/template.yaml` | the row template that every generator reads |
+| `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
+| `vtt/` | generators (`magic`, `layout`, `lef`, `build`) and the bench runner `sim` |
+| `lef/` | committed LEF views, made by `make views` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `doc/` | the template and the design review table |
