@@ -17,6 +17,7 @@ SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 all: cells
 
 cells:
+	@$(PYTHON) -m vtt.build --check $(NAMES)
 	@$(MAKE) --no-print-directory -j$(JOBS) build/lef/vtt_site.lef $(NAMES:%=build/gds/%.gds)
 	signoff extract $(CONFIG) $(NAMES)
 

@@ -50,7 +50,9 @@ sites wide because its n-tap must keep 0.24 um of NWell on every side (NW.e) whe
 a row. The n-tap sits in a band cut out of the pSD across the whole cell, which the
 neighbours' pSD closes, and the band is tall enough for the minimum enclosed pSD area
 (pSD.l). The p-tap has its own pSD, kept 0.16 um inside the side edges so that two taps
-side by side keep pSD.b.
+side by side keep pSD.b. Both ties are drawn by ``vtt.layout`` from the template rather
+than by Magic, because the kit's Magic generators offer only a substrate contact and no
+plain n-tap, and the pSD band has to follow the template anyway.
 
 Well continuity around the failsafe drivers
 -------------------------------------------

@@ -1,6 +1,7 @@
 """Builds the GDS and LEF of named cells, one run folder each."""
 
 import argparse
+import shutil
 import sys
 
 from vtt import ROOT, layout, lef, library
@@ -14,6 +15,8 @@ def build_cell(name, template=None):
     template = template or load_template()
     info = library.cell(name)
     folder = BUILD / "cells" / info.name
+    # Devices are drawn afresh on each build, so that a change of the generator's options shows.
+    shutil.rmtree(folder, ignore_errors=True)
     gds = layout.build(info.name, info.source, BUILD / "gds" / f"{info.name}.gds", folder, template)
     text = lef.abstract(gds, info.name, info.lef_pins(), info.kind, template)
     lef.write(BUILD / "lef" / f"{info.name}.lef", text, "python -m vtt.build",
@@ -31,10 +34,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names, short (inv_1) or full (vtt_inv_1)")
     parser.add_argument("--sites", action="store_true", help="write build/lef/vtt_site.lef")
     parser.add_argument("--list", action="store_true", help="print every cell's full name")
+    parser.add_argument("--check", action="store_true", help="only check that the named cells exist")
     args = parser.parse_args(argv)
     try:
         if args.list:
             print(" ".join(library.load()))
+            return 0
+        if args.check:
+            for name in args.cells:
+                library.cell(name)
             return 0
         template = load_template()
         if args.sites:
