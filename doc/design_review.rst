@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, and a second set of cases was
-found later by reading the plan and the specification. This table keeps each finding with
+Before any design work, the plan went through the review recorded in "Design review of the
+VTT plan", and a second set of cases was found later by reading the plan and the
+specification. This table keeps each finding with
 the fix that the plan took and the test or run that covers it. Where that test belongs to a
 part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, needs
-from vtt import layers, layout, magic
+from vtt import layers, layout, lef, magic
 from vtt.layout import LayoutError
 
 
@@ -72,3 +72,19 @@ def test_pin_under_the_minimum_area_is_refused(folder):
 def test_missing_layout_source_is_refused(tmp_path):
     with pytest.raises(LayoutError, match="no layout source"):
         layout.load_source(tmp_path / "vtt_absent.py")
+
+
+def test_double_height_frame(folder, tmp_path):
+    cell = layout.Cell("vtt_probe_2h", 2, folder, rows=2)
+    gds = cell.write(tmp_path / "probe.gds")
+    assert shapes(gds, layers.PR_BOUNDARY)[0].height() == pytest.approx(6.72)
+    nwell = shapes(gds, layers.NWELL)
+    assert len(nwell) == 1
+    assert (nwell[0].bottom, nwell[0].top) == pytest.approx((1.50, 5.22))
+    ly = db.Layout()
+    ly.read(str(gds))
+    rails = sorted((s.text_pos.y * ly.dbu, s.text_string)
+                   for s in ly.top_cell().each_shape(ly.find_layer(*layers.METAL1_TEXT)))
+    assert rails == [(0.0, "VSS"), (3.36, "VDD"), (6.72, "VSS")]
+    text = lef.abstract(gds, "vtt_probe_2h", {})
+    assert "  SITE vtt_site_2h ;" in text and "  SIZE 0.96 BY 6.72 ;" in text

@@ -15,8 +15,6 @@ POLY_ENCLOSURE = 0.07
 METAL1_WIDTH = 0.16
 METAL1_ENDCAP = 0.05
 METAL1_MIN_AREA = 0.09
-VIA1 = 0.19
-METAL2_ENDCAP = 0.05
 
 
 class LayoutError(RuntimeError):
@@ -34,7 +32,6 @@ class Device:
         self.name = name
         self.spec = spec
         self.shapes = {layer: [b.moved(dx, dy) for b in boxes] for layer, boxes in shapes.items()}
-        self.offset = (dx, dy)
 
     @property
     def active(self):
@@ -53,20 +50,17 @@ class Device:
 
 
 class Cell:
-    def __init__(self, name, sites, folder, template=None, rows=1, psd=True):
+    def __init__(self, name, sites, folder, template=None, rows=1):
         self.name = name
         self.template = template or load_template()
         self.sites = sites
         self.rows = rows
         self.folder = Path(folder)
-        self.psd = psd
         self.width = self.template.width(sites)
         self.height = self.template.height * rows
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
-        self.devices = []
-        self.pins = []
         self.psd_holes = []
 
     # drawing
@@ -78,9 +72,6 @@ class Cell:
 
     def metal1(self, x1, y1, x2, y2):
         return self.rect(layers.METAL1, x1, y1, x2, y2)
-
-    def metal2(self, x1, y1, x2, y2):
-        return self.rect(layers.METAL2, x1, y1, x2, y2)
 
     def poly(self, x1, y1, x2, y2):
         return self.rect(layers.GATPOLY, x1, y1, x2, y2)
@@ -96,16 +87,10 @@ class Cell:
         self.poly(x - h - POLY_ENCLOSURE, y - h - POLY_ENCLOSURE, x + h + POLY_ENCLOSURE, y + h + POLY_ENCLOSURE)
         return self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
 
-    def via1(self, x, y):
-        h = VIA1 / 2
-        self.rect(layers.VIA1, x - h, y - h, x + h, y + h)
-        self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
-        return self.metal2(x - h, y - h - METAL2_ENDCAP, x + h, y + h + METAL2_ENDCAP)
-
     # devices
 
-    def device(self, name, model, w, x, nf=1, l=0.13, align=None):
-        """Places a device with its active's left edge at x on its template row."""
+    def device(self, name, model, w, x, nf=1, l=0.13):
+        """Places a device with its active's left edge at x, NMOS on the bottom of its row and PMOS on the top."""
         spec = magic.DeviceSpec(model, w, l, nf)
         gds = magic.generate([spec], self.folder / "devices")[spec.key]
         shapes = _read_device(gds)
@@ -113,16 +98,13 @@ class Cell:
             raise LayoutError(f"{gds}: the generated device has no Activ")
         active = shapes[layers.ACTIV][0]
         t = self.template
-        if align is None:
-            align = "bottom" if model.endswith("nmos") else "top"
-        if align == "bottom":
-            y = (t.nmos_row.bottom if model.endswith("nmos") else t.pmos_row.bottom) - active.bottom
-        elif align == "top":
-            y = (t.nmos_row.top if model.endswith("nmos") else t.pmos_row.top) - active.top
+        if model.endswith("nmos"):
+            row = t.nmos_row
+            y = row.bottom - active.bottom
         else:
-            raise LayoutError(f"{name}: align must be 'bottom' or 'top', not {align!r}")
+            row = t.pmos_row
+            y = row.top - active.top
         placed = Device(name, spec, shapes, x - active.left, y)
-        row = t.nmos_row if model.endswith("nmos") else t.pmos_row
         if placed.active.bottom < row.bottom - 1e-6 or placed.active.top > row.top + 1e-6:
             raise LayoutError(f"{self.name}/{name}: active {placed.active.bottom:.3f} to "
                               f"{placed.active.top:.3f} leaves its row {row.bottom} to {row.top}")
@@ -131,7 +113,6 @@ class Cell:
         for layer, boxes in placed.shapes.items():
             for b in boxes:
                 self.top.shapes(self.layout.layer(*layer)).insert(b)
-        self.devices.append(placed)
         return placed
 
     def nmos(self, name, w, x, nf=1, **options):
@@ -184,7 +165,6 @@ class Cell:
         self.rect(pin, x1, y1, x2, y2)
         label = db.DText(name, db.DTrans(shape.center().x, shape.center().y))
         self.top.shapes(self.layout.layer(*text)).insert(label)
-        self.pins.append(name)
         return shape
 
     # rails, wells and boundary
@@ -203,11 +183,10 @@ class Cell:
             else:
                 low, high = base, base + t.height - t.well_edge
             self.rect(layers.NWELL, 0, low, self.width, high)
-            if self.psd:
-                implant = db.Region(db.DBox(0, low, self.width, high).to_itype(DBU))
-                for hole in self.psd_holes:
-                    implant -= db.Region(hole.to_itype(DBU))
-                self.top.shapes(self.layout.layer(*layers.PSD)).insert(implant)
+            implant = db.Region(db.DBox(0, low, self.width, high).to_itype(DBU))
+            for hole in self.psd_holes:
+                implant -= db.Region(hole.to_itype(DBU))
+            self.top.shapes(self.layout.layer(*layers.PSD)).insert(implant)
         self.rect(layers.PR_BOUNDARY, 0, 0, self.width, self.height)
 
     def write(self, path):
@@ -259,7 +238,6 @@ def load_source(path):
 
 def build(name, source, gds, folder, template=None):
     module = load_source(source)
-    cell = Cell(name, module.SITES, folder, template, rows=getattr(module, "ROWS", 1),
-                psd=getattr(module, "PSD", True))
+    cell = Cell(name, module.SITES, folder, template, rows=getattr(module, "ROWS", 1))
     module.draw(cell)
     return cell.write(gds)

@@ -1,6 +1,6 @@
 # VTT
 
-VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail. The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
+VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
 Every cell is drawn by our own generators. Magic draws the transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Characterisation, the failsafe driver and the routed block come with later work, and `signoff/pending` lists every part that is not built yet.
 
