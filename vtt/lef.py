@@ -42,10 +42,7 @@ def read_cell(gds, name):
 
 
 def abstract(gds, name, pins, kind="row", template=None):
-    """Returns the LEF text of one cell.
-
-    pins maps each signal pin to its direction; VDD and VSS are added.
-    """
+    """The LEF macro of one cell. pins maps each signal pin to its LEF direction, and VDD and VSS are added."""
     template = template or load_template()
     layout, cell = read_cell(gds, name)
     dbu = layout.dbu
@@ -110,23 +107,25 @@ def abstract(gds, name, pins, kind="row", template=None):
         if pin in POWER:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for metal, region in found[pin].items():
-            lines.append(f"      LAYER {metal} ;")
-            for rect in _rects(region):
-                lines.append("        RECT " + " ".join(_number(v * dbu) for v in
-                                                         (rect.left, rect.bottom, rect.right, rect.top)) + " ;")
+        lines += _geometry(found[pin], dbu, "      ")
         lines.append("    END")
         lines.append(f"  END {pin}")
     if obstructions:
         lines.append("  OBS")
-        for metal, region in obstructions.items():
-            lines.append(f"    LAYER {metal} ;")
-            for rect in _rects(region):
-                lines.append("      RECT " + " ".join(_number(v * dbu) for v in
-                                                       (rect.left, rect.bottom, rect.right, rect.top)) + " ;")
+        lines += _geometry(obstructions, dbu, "    ")
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
+
+
+def _geometry(regions, dbu, indent):
+    lines = []
+    for metal, region in regions.items():
+        lines.append(f"{indent}LAYER {metal} ;")
+        for rect in _rects(region):
+            corners = (rect.left, rect.bottom, rect.right, rect.top)
+            lines.append(f"{indent}  RECT " + " ".join(_number(v * dbu) for v in corners) + " ;")
+    return lines
 
 
 def _on_edge(polygon, point):
