@@ -43,3 +43,12 @@ def test_garbled_list_is_refused(tmp_path):
     path.write_text("inv_1: {kind: row, pins: {A: input}\n")
     with pytest.raises(LibraryError, match="not readable"):
         library.load(path)
+
+
+def test_name_check_before_make_cells():
+    ok = subprocess.run([sys.executable, "-m", "vtt.build", "--check", "inv_1", "vtt_tap_1"], cwd=ROOT,
+                        capture_output=True, text=True)
+    assert ok.returncode == 0
+    bad = subprocess.run([sys.executable, "-m", "vtt.build", "--check", "inv_1", "ebufn_2"], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert bad.returncode == 2 and "unknown cell 'ebufn_2'" in bad.stderr
