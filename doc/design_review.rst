@@ -45,8 +45,10 @@ First review
      - high
      - The tolerant figure is the current drawn from the bus, and rows that may read
        slightly negative have a minimum.
-     - Comes with the tolerant bench: its unit test checks the sign against a hand
-       calculation.
+     - ``tests/test_bench.py``, ``test_tolerant_currents_keep_their_sign``: with 1 Mohm from Z
+       to VDD the tolerant bench reads +240 nA drawn from a 1.44 V bus and -200 nA from a
+       1.0 V bus, as Ohm's law gives. ``test_failsafe_currents_flow_from_the_bus_into_vdd``
+       checks the failsafe signs the same way.
    * - 4
      - Enabling the driver while the bus source holds 1.44 V, and the first fast fall from
        1.44 V, overstressed devices, so one 1.32 V limit over the whole run failed a
@@ -54,7 +56,10 @@ First review
      - high
      - The bench releases the bus onto 600 fF before it enables the driver. DC stress is
        judged against 1.32 V and peaks against 1.44 V.
-     - Comes with the tolerant bench and its phases.
+     - The tolerant bench in ``vtt.sim`` runs its phases in that order, and
+       ``tests/test_bench.py``, ``test_tolerant_enables_only_after_the_release``, checks that
+       TE_B falls and A moves only after the bus switch has opened.
+       ``test_tolerant_stress_of_the_pair`` checks the DC and peak stress against hand values.
    * - 5
      - The 10 nA failsafe limit was judged only at tt 25 C and ss 125 C, while tt 125 C and
        ff 125 C leak more.
@@ -82,8 +87,10 @@ First review
        older than its layout source, and extracts again a netlist older than its GDS or
        schematic.
      - ``make cells`` in ``make test``. The unit test ``test_stale_in_both_orders`` covers
-       the age comparison. The test that touches a GDS and expects the bench to rebuild
-       comes with the failsafe bench.
+       the age comparison. In ``tests/test_bench.py``, a GDS newer than its netlist is
+       extracted again (``test_netlist_older_than_its_gds_is_extracted_again``), and a
+       failed extraction, a newer schematic with no ``signoff`` on the path and a GDS older
+       than its layout source are each refused.
    * - 9
      - Characterisation did not fit 15 minutes on 2 cores.
      - high

@@ -38,7 +38,22 @@ one. The rows' limits follow from the rules that bind them.
 
 NWell and pSD run from the well edge to the top edge, and stop exactly at the cell's side
 edges. A row of cells therefore has one continuous well, and a mirrored row above shares it
-across the VDD rail. No device's active comes within 0.11 um of a side edge (half of Act.b).
+across the VDD rail. No device's active comes within 0.18 um of a side edge. Half of Act.b
+would be enough between two row cells, but a tap's n-tap band has no pSD, so a PMOS beside a
+tap must carry the whole pSD enclosure (pSD.c) inside its own cell.
+
+Shared diffusion
+----------------
+
+Single devices come from the kit's Magic generators, as in ``vtt_inv_1``. Cells with series
+stacks and shared source and drain regions, such as ``vtt_ebufn_2``, are drawn as strips by
+``Cell.strip`` in ``vtt.layout``, because the generators draw one device at a time and cannot
+share a region between two. A strip is a run of gates with the net of each region between
+them. A contacted region is 0.38 um wide (Cnt.f on both sides of a 0.16 um contact), an end
+region 0.34 um, and a region with no contact may be as narrow as the poly space. Where two
+gates of unequal width share a region, the active steps 0.23 um from the wider gate, so that
+its drain extension holds (Act.c). Contacts on a region that is not a rail stay far enough
+from the rails for a Metal1 endcap to keep the plain space.
 
 Taps
 ----

@@ -88,3 +88,49 @@ def test_double_height_frame(folder, tmp_path):
     assert rails == [(0.0, "VSS"), (3.36, "VDD"), (6.72, "VSS")]
     text = lef.abstract(gds, "vtt_probe_2h", {})
     assert "  SITE vtt_site_2h ;" in text and "  SIZE 0.96 BY 6.72 ;" in text
+
+
+def active_region(cell):
+    region = db.Region(cell.top.shapes(cell.layout.layer(*layers.ACTIV)))
+    return region.merged()
+
+
+def test_strip_regions_and_contacts(folder):
+    cell = layout.Cell("vtt_probe", 6, folder)
+    gates = [(0.52, 0.5), (1.03, 0.5)]
+    nodes = cell.strip("sg13_lv_pmos", gates, ["VDD", "pg", "VDD"])
+    edges = [edge for n in nodes for edge in (n.left, n.right)]
+    assert edges == pytest.approx([0.18, 0.52, 0.65, 1.03, 1.16, 1.5])
+    # end contacts keep Cnt.f from their gate, the middle one is centred
+    assert [n.contact_x for n in nodes] == pytest.approx([0.33, 0.84, 1.35])
+    assert all(len(n.contacts) == 1 for n in nodes)
+    assert active_region(cell).bbox().top == pytest.approx(cell.template.pmos_row.top / layout.DBU)
+
+
+def test_strip_steps_beside_the_narrower_gate_in_both_orders(folder):
+    for widths, step in (((0.84, 0.32), 0.65 + layout.ACTIVE_EXTENSION),
+                         ((0.32, 0.84), 1.03 - layout.ACTIVE_EXTENSION)):
+        cell = layout.Cell("vtt_probe", 6, folder)
+        cell.strip("sg13_lv_nmos", [(0.52, widths[0]), (1.03, widths[1])], ["VSS", "c", "VSS"])
+        corners = {round(p.x * layout.DBU, 3) for poly in active_region(cell).each() for p in poly.each_point_hull()}
+        assert round(step, 3) in corners
+
+
+def test_strip_contacts_keep_clear_of_the_rails(folder):
+    cell = layout.Cell("vtt_probe", 6, folder)
+    rail, inner = cell.strip("sg13_lv_nmos", [(0.52, 0.32)], ["VSS", "oe"])
+    t = cell.template
+    assert rail.bottom == pytest.approx(t.nmos_row.bottom + layout.ACTIVE_ENCLOSURE)
+    assert inner.bottom - layout.METAL1_ENDCAP == pytest.approx(t.rail_half + layout.METAL1_SPACE)
+
+
+def test_strip_with_the_wrong_number_of_nets_is_refused(folder):
+    cell = layout.Cell("vtt_probe", 6, folder)
+    with pytest.raises(LayoutError, match="needs 3 nets"):
+        cell.strip("sg13_lv_nmos", [(0.52, 0.5), (1.03, 0.5)], ["VSS", "x"])
+
+
+def test_strip_too_narrow_for_a_contact_is_refused(folder):
+    cell = layout.Cell("vtt_probe", 6, folder)
+    with pytest.raises(LayoutError, match="no room for a contact on oe"):
+        cell.strip("sg13_lv_nmos", [(0.52, 0.30)], ["VSS", "oe"])

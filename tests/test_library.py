@@ -49,6 +49,6 @@ def test_name_check_before_make_cells():
     ok = subprocess.run([sys.executable, "-m", "vtt.build", "--check", "inv_1", "vtt_tap_1"], cwd=ROOT,
                         capture_output=True, text=True)
     assert ok.returncode == 0
-    bad = subprocess.run([sys.executable, "-m", "vtt.build", "--check", "inv_1", "ebufn_2"], cwd=ROOT,
+    bad = subprocess.run([sys.executable, "-m", "vtt.build", "--check", "inv_1", "nand9_1"], cwd=ROOT,
                          capture_output=True, text=True)
-    assert bad.returncode == 2 and "unknown cell 'ebufn_2'" in bad.stderr
+    assert bad.returncode == 2 and "unknown cell 'nand9_1'" in bad.stderr

@@ -26,13 +26,13 @@ def test_corners_come_from_the_locked_limits():
 
 def test_rails_leak_against_ohms_law(typ, tmp_path):
     # 1.2 V across 1 Gohm is 1.2 nA, which the bench prints in pA
-    figures = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.2, tmp_path)
+    figures = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.2, tmp_path).figures
     assert figures["leak_pa"] == pytest.approx(1200, rel=1e-3)
 
 
 def test_rails_leak_follows_the_supply(typ, tmp_path):
-    low = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.08, tmp_path / "low")
-    high = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.2, tmp_path / "high")
+    low = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.08, tmp_path / "low").figures
+    high = sim.run_bench("vtt_resistor", "rails", RESISTOR, sim.model_header(typ), 1.2, tmp_path / "high").figures
     assert low["leak_pa"] == pytest.approx(1080, rel=1e-3)
     assert high["leak_pa"] > low["leak_pa"]
 

@@ -10,11 +10,29 @@ from vtt.template import load as load_template
 
 DBU = 0.001
 CONTACT = 0.16
+CONTACT_SPACE = 0.18
+CONTACT_GATE_SPACE = 0.11
 ACTIVE_ENCLOSURE = 0.07
+ACTIVE_EXTENSION = 0.23
+ACTIVE_SPACE = 0.21
 POLY_ENCLOSURE = 0.07
+POLY_ACTIVE_SPACE = 0.07
+POLY_CONTACT_ACTIVE_SPACE = 0.14
+GATE_LENGTH = 0.13
+GATE_ENDCAP = 0.18
 METAL1_WIDTH = 0.16
+METAL1_SPACE = 0.18
 METAL1_ENDCAP = 0.05
 METAL1_MIN_AREA = 0.09
+VIA1 = 0.19
+VIA1_ENCLOSURE = 0.01
+METAL2_WIDTH = 0.20
+METAL2_MIN_AREA = 0.144
+
+# Diffusion from a gate to the far side of a contact, and from a gate to the end of a strip
+CONTACTED = CONTACT_GATE_SPACE * 2 + CONTACT
+STRIP_END = CONTACT_GATE_SPACE + CONTACT + ACTIVE_ENCLOSURE
+MIN_AREA = {"Metal1": METAL1_MIN_AREA, "Metal2": METAL2_MIN_AREA}
 
 
 class LayoutError(RuntimeError):
@@ -49,6 +67,29 @@ class Device:
         return sorted(self.shapes.get(layers.METAL1, []), key=lambda b: b.left)
 
 
+class Node:
+    """A source or drain region of a strip, with its contacts."""
+
+    def __init__(self, net, left, right):
+        self.net = net
+        self.left = left
+        self.right = right
+        self.contacts = []
+        self.contact_x = None
+
+    @property
+    def middle(self):
+        return (self.left + self.right) / 2
+
+    @property
+    def bottom(self):
+        return min(c.bottom for c in self.contacts)
+
+    @property
+    def top(self):
+        return max(c.top for c in self.contacts)
+
+
 class Cell:
     def __init__(self, name, sites, folder, template=None, rows=1):
         self.name = name
@@ -80,12 +121,29 @@ class Cell:
         h = CONTACT / 2
         return self.rect(layers.CONT, x - h, y - h, x + h, y + h)
 
-    def gate_contact(self, x, y):
-        """Poly pad with one contact at (x, y); returns the Metal1 pad, which stays under the minimum area."""
+    def metal2(self, x1, y1, x2, y2):
+        return self.rect(layers.METAL2, x1, y1, x2, y2)
+
+    def gate_contact(self, x, y, endcaps="x"):
+        """Poly pad with one contact at (x, y); returns the Metal1 pad, which stays under the minimum area.
+
+        endcaps names the axis along which the pad's Metal1 overhangs the contact (M1.c1)."""
         h = CONTACT / 2
         self.contact(x, y)
         self.poly(x - h - POLY_ENCLOSURE, y - h - POLY_ENCLOSURE, x + h + POLY_ENCLOSURE, y + h + POLY_ENCLOSURE)
-        return self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
+        if endcaps == "x":
+            return self.metal1(x - h - METAL1_ENDCAP, y - h, x + h + METAL1_ENDCAP, y + h)
+        return self.metal1(x - h, y - h - METAL1_ENDCAP, x + h, y + h + METAL1_ENDCAP)
+
+    def via1(self, x, y, endcaps="y"):
+        """Via1 at (x, y) with its Metal1 and Metal2 landings. endcaps names the axis along which the
+        Metal1 landing overhangs the via, and the Metal2 landing always overhangs along y."""
+        h = VIA1 / 2
+        self.rect(layers.VIA1, x - h, y - h, x + h, y + h)
+        self.metal2(x - METAL2_WIDTH / 2, y - h - METAL1_ENDCAP, x + METAL2_WIDTH / 2, y + h + METAL1_ENDCAP)
+        if endcaps == "x":
+            return self.metal1(x - h - METAL1_ENDCAP, y - h - VIA1_ENCLOSURE, x + h + METAL1_ENDCAP, y + h + VIA1_ENCLOSURE)
+        return self.metal1(x - h - VIA1_ENCLOSURE, y - h - METAL1_ENDCAP, x + h + VIA1_ENCLOSURE, y + h + METAL1_ENDCAP)
 
     # devices
 
@@ -120,6 +178,74 @@ class Cell:
 
     def pmos(self, name, w, x, nf=1, **options):
         return self.device(name, "sg13_lv_pmos", w, x, nf, **options)
+
+    # strips
+
+    def strip(self, model, gates, nets, rails=("VDD", "VSS")):
+        """Draws one run of shared diffusion and the contacts of its source and drain regions.
+
+        gates holds (left x, width) for each gate in order, and nets the net of each region before,
+        between and after them, None for a region that takes no contact. A region takes the width of
+        its neighbouring gates. PMOS strips hang from the top of their row and NMOS strips stand on
+        its bottom. Returns the regions."""
+        if len(nets) != len(gates) + 1:
+            raise LayoutError(f"{self.name}: a strip of {len(gates)} gates needs {len(gates) + 1} nets")
+        pmos = model.endswith("pmos")
+        row = self.template.pmos_row if pmos else self.template.nmos_row
+
+        def span(width):
+            return (row.top - width, row.top) if pmos else (row.bottom, row.bottom + width)
+
+        edges = [gates[0][0] - STRIP_END]
+        for left, _ in gates:
+            edges += [left, left + GATE_LENGTH]
+        edges.append(gates[-1][0] + GATE_LENGTH + STRIP_END)
+        nodes = [Node(net, edges[2 * k], edges[2 * k + 1]) for k, net in enumerate(nets)]
+
+        for left, width in gates:
+            self.rect(layers.ACTIV, left, span(width)[0], left + GATE_LENGTH, span(width)[1])
+        for k, node in enumerate(nodes):
+            widths = [w for _, w in gates[max(0, k - 1):k + 1]]
+            # The step keeps the wider gate's full drain extension (Act.c).
+            step = node.middle
+            if widths[0] > widths[-1]:
+                step = node.left + ACTIVE_EXTENSION
+            elif widths[0] < widths[-1]:
+                step = node.right - ACTIVE_EXTENSION
+            low, high = span(widths[0])
+            self.rect(layers.ACTIV, node.left, low, step, high)
+            low, high = span(widths[-1])
+            self.rect(layers.ACTIV, step, low, node.right, high)
+            if node.net is None:
+                continue
+            if k == 0:
+                x = node.right - CONTACT_GATE_SPACE - CONTACT / 2
+            elif k == len(nodes) - 1:
+                x = node.left + CONTACT_GATE_SPACE + CONTACT / 2
+            else:
+                x = node.middle
+            self._contacts(node, x, span(min(widths)), node.net in rails, pmos)
+        return nodes
+
+    def _contacts(self, node, x, span, rail, pmos):
+        """A column of contacts at x, packed towards the row's rail."""
+        t = self.template
+        bottom = span[0] + ACTIVE_ENCLOSURE
+        top = span[1] - ACTIVE_ENCLOSURE
+        if not rail:
+            # A Metal1 endcap on any other net keeps the plain space from the rail.
+            clear = t.rail_half + METAL1_SPACE + METAL1_ENDCAP
+            bottom = max(bottom, clear)
+            top = min(top, t.height - clear)
+        pitch = CONTACT + CONTACT_SPACE
+        count = int((top - bottom + CONTACT_SPACE + 1e-9) // pitch)
+        if count < 1:
+            raise LayoutError(f"{self.name}: no room for a contact on {node.net} at x = {x:.3f}")
+        for k in range(count):
+            y = top - CONTACT - k * pitch if pmos else bottom + k * pitch
+            node.contacts.append(self.rect(layers.CONT, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT))
+        node.contact_x = x
+        return node
 
     # ties
 
@@ -159,9 +285,9 @@ class Cell:
     def pin(self, name, x1, y1, x2, y2, metal="Metal1"):
         drawing, pin, text = layers.METALS[metal]
         shape = self.rect(drawing, x1, y1, x2, y2)
-        if shape.width() * shape.height() < METAL1_MIN_AREA - 1e-9:
+        if shape.width() * shape.height() < MIN_AREA[metal] - 1e-9:
             raise LayoutError(f"{self.name}: pin {name} is {shape.width() * shape.height():.4f} um2, "
-                              f"under the Metal1 minimum area (M1.d)")
+                              f"under the {metal} minimum area")
         self.rect(pin, x1, y1, x2, y2)
         label = db.DText(name, db.DTrans(shape.center().x, shape.center().y))
         self.top.shapes(self.layout.layer(*text)).insert(label)

@@ -8,7 +8,7 @@ from vtt import ROOT, full_name, short_name
 
 DEFAULT = ROOT / "cells" / "library.yaml"
 KINDS = ("row", "tap", "fill")
-DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "tristate": "OUTPUT TRISTATE", "inout": "INOUT"}
 
 
 class LibraryError(ValueError):

@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from vtt import KIT, ROOT, full_name
@@ -22,6 +22,18 @@ RESULT = re.compile(r"^RESULT (\w+) (\S+)\s*$")
 
 # ngspice drops a bad element with only a warning and goes on, so such lines fail the run.
 FATAL = re.compile(r"\berror\b|\bignored\b|not a valid|unknown subckt|could not find|no such", re.IGNORECASE)
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+BENCH_NETS = {"A": "a", "TE_B": "te_b", "Z": "z", "VDD": "vdd", "VSS": "vss"}
+WELL = "well"
+
+EDGE = 100e-12
+STEP = 10e-12
+SETTLE = 1e-9
+HOLD = 2e-9
+DRIVE = 5e-9
+LOAD = 600e-15
+INPUT_TOGGLES = 2
 
 
 class BenchError(RuntimeError):
@@ -66,24 +78,131 @@ def model_header(corner):
 
 # netlists
 
-def subckt_ports(text, name):
+def logical_lines(text):
+    lines = []
     for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subckt_lines(text, name):
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            for end, inner in enumerate(lines[index + 1:], index + 1):
+                keyword = inner.split()[0].lower()
+                if keyword == ".ends":
+                    return line, lines[index + 1:end]
+                if keyword == ".subckt":
+                    break
+            raise BenchError(f"the .subckt {name} has no .ends before the next .subckt or the end")
     raise BenchError(f"the netlist holds no .subckt {name}")
+
+
+def subckt_ports(text, name):
+    header, _ = subckt_lines(text, name)
+    return [word for word in header.split()[2:] if "=" not in word and word.lower() != "params:"]
 
 
 def schematic_netlist(path):
     """The hand-written CDL with its MOS lines turned into the kit's subcircuit calls."""
+    return schematic_text(Path(path).read_text())
+
+
+def schematic_text(text):
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         stripped = line.strip()
         if stripped[:1].upper() == "M":
             lines.append("X" + stripped)
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def subckt_text(text, name):
+    """One .subckt of a library file such as the kit's CDL, with its .ends."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not found and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            found.append(line)
+        elif found:
+            found.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(found) + "\n"
+    raise BenchError(f"the library holds no complete .subckt {name}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+def positional_words(words):
+    positional = []
+    for word in words:
+        if "=" in word:
+            break
+        positional.append(word)
+    return positional
+
+
+def mos_devices(text, name):
+    _, body = subckt_lines(text, name)
+    defined = {line.split()[1].lower() for line in logical_lines(text)
+               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+    devices = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind not in "XM":
+            continue
+        positional = positional_words(words)
+        if len(positional) < 2:
+            raise BenchError(f"{name}: {words[0]} names no model")
+        model = positional[-1].lower()
+        nodes = positional[1:-1]
+        if model in defined:
+            raise BenchError(f"{name}: {words[0]} calls the subcircuit {positional[-1]}, "
+                             f"and the stress check reads flat netlists only")
+        if model not in MOS_MODELS:
+            if kind == "M" or model.startswith("sg13_"):
+                raise BenchError(f"{name}: {words[0]} is a {positional[-1]}, and the stress check "
+                                 f"knows only {' and '.join(MOS_MODELS)}")
+            continue
+        if len(nodes) != 4:
+            raise BenchError(f"{name}: {words[0]} has {len(nodes)} nodes where a {model} has four (d g s b)")
+        devices.append(Device(words[0], model, *nodes))
+    if not devices:
+        raise BenchError(f"{name} holds no {' or '.join(MOS_MODELS)} device, so no stress can be read")
+    return devices
+
+
+def subckt_nets(text, name):
+    _, body = subckt_lines(text, name)
+    nets = {port.lower() for port in subckt_ports(text, name)}
+    for line in body:
+        words = line.split()
+        if words[0].startswith("."):
+            continue
+        if words[0][0].upper() in "XM":
+            nets.update(node.lower() for node in positional_words(words)[1:-1])
+        else:
+            nets.update(node.lower() for node in words[1:3])
+    return nets
 
 
 def stale(target, sources):
@@ -121,6 +240,8 @@ def run_ngspice(deck, folder, timeout=TIMEOUT):
     if not init.is_file():
         raise BenchError(f"the kit's .spiceinit is missing: {init}")
     shutil.copy(init, folder / ".spiceinit")
+    for old in folder.glob("*.raw"):
+        old.unlink()
     (folder / "bench.sp").write_text(deck)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
@@ -142,7 +263,160 @@ def run_ngspice(deck, folder, timeout=TIMEOUT):
     return results
 
 
-# benches
+def read_raw(path):
+    """Vectors of an ASCII raw file, keyed by the lower-case names that ngspice writes."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"ngspice wrote no {path.name}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file") from None
+    if len(values) != points * (count + 1):
+        raise BenchError(f"{path}: {len(values)} numbers for {points} points of {count} vectors")
+    vectors = {name: [] for name in names}
+    try:
+        for point in range(points):
+            row = values[point * (count + 1) + 1:(point + 1) * (count + 1)]
+            for name, value in zip(names, row):
+                vectors[name].append(float(value))
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return vectors
+
+
+def vector(plot, name, analysis):
+    values = plot.get(name)
+    if not values:
+        raise BenchError(f"the {analysis} results hold no {name}")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"the {analysis} results hold a value of {name} that is not a number")
+    return values
+
+
+# stimulus
+
+class Stimulus:
+    """Piecewise-linear sources that share one time axis, written phase by phase."""
+
+    def __init__(self, **levels):
+        self.now = 0.0
+        self.points = {name: [(0.0, level)] for name, level in levels.items()}
+
+    def hold(self, duration):
+        self.now += duration
+
+    def ramp(self, duration=EDGE, **levels):
+        for name, level in levels.items():
+            points = self.points[name]
+            if self.now > points[-1][0]:
+                points.append((self.now, points[-1][1]))
+            points.append((self.now + duration, level))
+        self.now += duration
+
+    def pwl(self, name):
+        return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in self.points[name]) + ")"
+
+
+def failsafe_stimulus(vdd, bus):
+    stimulus = Stimulus(vdd=vdd, te_b=0.0, a=0.0, bus=bus)
+    stimulus.hold(SETTLE)
+    stimulus.ramp(bus=0.0)
+    stimulus.hold(HOLD)
+    stimulus.ramp(bus=bus)
+    stimulus.hold(HOLD)
+    return stimulus
+
+
+# tolerant phases
+
+def hold_bus(stimulus, vdd, bus):
+    stimulus.hold(SETTLE)
+
+
+def toggle_bus(stimulus, vdd, bus):
+    stimulus.ramp(bus=0.0)
+    stimulus.hold(HOLD)
+    stimulus.ramp(bus=bus)
+    stimulus.hold(HOLD)
+
+
+def release_bus(stimulus, vdd, bus):
+    stimulus.ramp(connect=0.0)
+    stimulus.hold(SETTLE)
+
+
+def enable_driver(stimulus, vdd, bus):
+    stimulus.ramp(te_b=0.0)
+    stimulus.hold(DRIVE)
+
+
+def toggle_input(stimulus, vdd, bus):
+    for _ in range(INPUT_TOGGLES):
+        stimulus.ramp(a=vdd)
+        stimulus.hold(DRIVE)
+        stimulus.ramp(a=0.0)
+        stimulus.hold(DRIVE)
+
+
+# The driver is enabled only after the release, so the bus source never holds the bus while it drives.
+TOLERANT_PHASES = (hold_bus, toggle_bus, release_bus, enable_driver, toggle_input)
+
+
+def tolerant_stimulus(vdd, bus):
+    stimulus = Stimulus(vdd=vdd, te_b=vdd, a=0.0, bus=bus, connect=1.0)
+    for phase in TOLERANT_PHASES:
+        phase(stimulus, vdd, bus)
+    return stimulus
+
+
+# decks
+
+def dut_line(name, ports):
+    unknown = [port for port in ports if port.upper() not in BENCH_NETS]
+    missing = [port for port in BENCH_NETS if port not in {port.upper() for port in ports}]
+    if unknown or missing:
+        raise BenchError(f"{name} has ports {' '.join(ports)}, and the bench needs exactly "
+                         f"{' '.join(BENCH_NETS)}")
+    return f"xdut {' '.join(BENCH_NETS[port.upper()] for port in ports)} {name}"
+
+
+def bus_deck(bench, name, ports, header, netlist, stimulus, released):
+    if released:
+        # The bus source reaches Z through a switch that opens at the release, so Z then floats on the load.
+        bus = [f"vbus bus 0 {stimulus.pwl('bus')}",
+               "sbus bus z connect 0 bus_switch",
+               f"vconnect connect 0 {stimulus.pwl('connect')}",
+               ".model bus_switch sw vt=0.5 vh=0 ron=0.01 roff=1e12",
+               f"cload z 0 {LOAD:g}"]
+    else:
+        bus = [f"vbus z 0 {stimulus.pwl('bus')}"]
+    return "\n".join([
+        f"* {bench} bench for {name}",
+        header,
+        netlist,
+        f"vvdd vdd 0 {stimulus.pwl('vdd')}",
+        "vvss vss 0 0",
+        f"va a 0 {stimulus.pwl('a')}",
+        f"vte_b te_b 0 {stimulus.pwl('te_b')}",
+        *bus,
+        dut_line(name, ports),
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        "write dc.raw",
+        f"tran {STEP:g} {stimulus.now:.9g} 0 {STEP:g}",
+        "write tran.raw",
+        ".endc",
+        ".end", ""])
+
 
 def rails_deck(name, ports, header, netlist, vdd):
     unknown = [port for port in ports if port not in ("VDD", "VSS")]
@@ -164,31 +438,163 @@ def rails_deck(name, ports, header, netlist, vdd):
         ".end", ""])
 
 
+# figures
+
+@dataclass
+class Stress:
+    dc_vgs: float
+    dc_vgd: float
+    peak_vgs: float
+    peak_vgd: float
+
+
+@dataclass
+class Outcome:
+    figures: dict
+    stress: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+
+
+def worst(values):
+    """The name and value of the largest entry, the first one on a tie."""
+    if not values:
+        raise BenchError("there is no value to pick the worst from")
+    name = None
+    for candidate, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{candidate} reads {value}")
+        if name is None or value > values[name]:
+            name = candidate
+    return name, values[name]
+
+
+def probe(net, ports):
+    if net.upper() in {port.upper() for port in ports}:
+        return f"v({BENCH_NETS[net.upper()]})"
+    return f"v(xdut.{net.lower()})"
+
+
+def voltages(plot, net, ports, analysis):
+    if net in ("0", "gnd"):
+        return [0.0] * len(next(iter(plot.values())))
+    return vector(plot, probe(net, ports), analysis)
+
+
+def device_stress(device, ports, dc, tran):
+    def across(plot, analysis, other):
+        gate = voltages(plot, device.gate, ports, analysis)
+        return [abs(g - o) for g, o in zip(gate, voltages(plot, other, ports, analysis))]
+
+    return Stress(dc_vgs=across(dc, "DC", device.source)[0],
+                  dc_vgd=across(dc, "DC", device.drain)[0],
+                  peak_vgs=max(across(tran, "transient", device.source)),
+                  peak_vgd=max(across(tran, "transient", device.drain)))
+
+
+def bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stop):
+    times = vector(tran, "time", "transient")
+    if times[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
+    figures = {"ivdd_na": vector(dc, "i(vvdd)", "DC")[0] * 1e9,
+               "ibus_na": -vector(dc, "i(vbus)", "DC")[0] * 1e9}
+    if has_well:
+        figures["well_margin_mv"] = (max(vdd, bus) - vector(dc, probe(WELL, ports), "DC")[0]) * 1e3
+    stress = {device.name: device_stress(device, ports, dc, tran) for device in devices}
+    figures["vstress_dc_v"] = worst({name: max(s.dc_vgs, s.dc_vgd) for name, s in stress.items()})[1]
+    figures["vstress_peak_v"] = worst({name: max(s.peak_vgs, s.peak_vgd) for name, s in stress.items()})[1]
+    return Outcome(figures, stress, {device.name: device for device in devices})
+
+
 def rails_figures(results):
     if "ivdd" not in results or not math.isfinite(results["ivdd"]):
         raise BenchError("the rails bench printed no supply current")
     return {"leak_pa": abs(results["ivdd"]) * 1e12}
 
 
-BENCHES = {"rails": (rails_deck, rails_figures)}
+# benches
+
+def run_rails(cell, netlist, header, vdd, bus, folder):
+    if bus is not None:
+        raise BenchError("the rails bench has no bus, so --bus has no meaning for it")
+    ports = subckt_ports(netlist, cell)
+    return Outcome(rails_figures(run_ngspice(rails_deck(cell, ports, header, netlist, vdd), folder)))
 
 
-def run_bench(cell, bench, netlist_text, header, vdd, folder):
-    if bench not in BENCHES:
-        raise BenchError(f"unknown bench '{bench}'; the benches written so far are {', '.join(BENCHES)}")
-    deck, figures = BENCHES[bench]
-    ports = subckt_ports(netlist_text, cell)
-    results = run_ngspice(deck(cell, ports, header, netlist_text, vdd), folder)
-    return figures(results)
+def run_bus(bench, cell, netlist, header, vdd, bus, folder, stimulus, released):
+    ports = subckt_ports(netlist, cell)
+    devices = mos_devices(netlist, cell)
+    has_well = WELL in subckt_nets(netlist, cell)
+    run_ngspice(bus_deck(bench, cell, ports, header, netlist, stimulus, released), folder)
+    dc = read_raw(Path(folder) / "dc.raw")
+    tran = read_raw(Path(folder) / "tran.raw")
+    return bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now)
 
 
-def report(cell, bench, corner, figures, out=sys.stdout):
-    print(f"{bench} bench, {cell}, corner {corner}", file=out)
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"  {name:<{width}}  {value:.6g}", file=out)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+def run_failsafe(cell, netlist, header, vdd, bus, folder):
+    stimulus = failsafe_stimulus(vdd, bus)
+    return run_bus("failsafe", cell, netlist, header, vdd, bus, folder, stimulus, released=False)
+
+
+def run_tolerant(cell, netlist, header, vdd, bus, folder):
+    stimulus = tolerant_stimulus(vdd, bus)
+    return run_bus("tolerant", cell, netlist, header, vdd, bus, folder, stimulus, released=True)
+
+
+@dataclass(frozen=True)
+class Bench:
+    run: object
+    powered: bool
+    bus: float | None
+
+
+# A failsafe bench holds VDD at 0 V whatever the corner, the others run at the corner's VDD.
+BENCHES = {"rails": Bench(run_rails, powered=True, bus=None),
+           "failsafe": Bench(run_failsafe, powered=False, bus=1.2),
+           "tolerant": Bench(run_tolerant, powered=True, bus=1.44)}
+
+
+def bench(name):
+    if name not in BENCHES:
+        raise BenchError(f"unknown bench '{name}'; the benches written so far are {', '.join(BENCHES)}")
+    return BENCHES[name]
+
+
+def run_bench(cell, name, netlist_text, header, vdd, folder, bus=None):
+    chosen = bench(name)
+    if bus is None:
+        bus = chosen.bus
+    return chosen.run(cell, netlist_text, header, vdd, bus, folder)
+
+
+def report(cell, name, corner, outcome, conditions="", out=sys.stdout):
+    print(f"{name} bench, {cell}, corner {corner}{conditions}", file=out)
+    figures = outcome.figures
+    width = max(len(figure) for figure in figures)
+    for figure, value in figures.items():
+        print(f"  {figure:<{width}}  {value:.6g}", file=out)
+    if outcome.stress:
+        # Extracted devices carry Magic's numbers, so each row also names its terminals.
+        labels = {}
+        for name in outcome.stress:
+            device = outcome.devices.get(name)
+            terminals = f"{device.model[-4:]} {device.drain} {device.gate} {device.source}" if device else ""
+            labels[name] = f"{name} {terminals}".strip()
+        width = max(len("device, d g s"), *(len(label) for label in labels.values()))
+        print(f"\n  {'device, d g s':<{width}}  {'Vgs dc':>7}  {'Vgd dc':>7}  {'Vgs peak':>8}  {'Vgd peak':>8}",
+              file=out)
+        for device, stress in outcome.stress.items():
+            print(f"  {labels[device]:<{width}}  {stress.dc_vgs:7.3f}  {stress.dc_vgd:7.3f}  "
+                  f"{stress.peak_vgs:8.3f}  {stress.peak_vgd:8.3f}", file=out)
+        print(file=out)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}", file=out)
+
+
+def signoff_setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set, and sign-off sets it for every bench command")
+    return value
 
 
 def main(argv=None):
@@ -196,39 +602,53 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--bench", required=True)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--bus", type=float, help="the bus level, for the failsafe and tolerant benches")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--schematic", action="store_true", help="simulate the CDL, not the extracted netlist")
+    parser.add_argument("--kit", action="store_true",
+                        help="the cell is one of the kit's standard cells, simulated from the kit's CDL")
     args = parser.parse_args(argv)
     try:
-        info = library.cell(args.cell)
-        if args.bench not in BENCHES:
-            raise BenchError(f"unknown bench '{args.bench}'; the benches written so far are {', '.join(BENCHES)}")
+        chosen = bench(args.bench)
+        if args.kit:
+            if os.environ.get("SIGNOFF_NETLIST"):
+                raise BenchError("--kit runs outside sign-off only")
+            name = args.cell
+            cdl = kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+            netlist = schematic_text(subckt_text(cdl.read_text(), name))
+        else:
+            info = library.cell(args.cell)
+            name = full_name(info.name)
         if os.environ.get("SIGNOFF_NETLIST"):
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ.get("SIGNOFF_CORNER", "signoff")
-            folder = Path(os.environ["SIGNOFF_DIR"])
+            netlist = Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
+            header = Path(signoff_setting("SIGNOFF_HEADER")).read_text()
+            # The header may carry the corner's own .temp, and the last .temp in a deck wins.
+            header += f"\n.temp {float(signoff_setting('SIGNOFF_TEMP')):g}\n"
+            corner_vdd = float(signoff_setting("SIGNOFF_VDD"))
+            corner = signoff_setting("SIGNOFF_CORNER")
+            folder = Path(signoff_setting("SIGNOFF_DIR"))
         else:
             table = corners()
             if args.corner not in table:
                 raise BenchError(f"unknown corner '{args.corner}'; the corners are {', '.join(table)}")
-            chosen = table[args.corner]
-            header = model_header(chosen)
-            path = info.schematic if args.schematic else extracted_netlist(info)
-            if not path.is_file():
-                raise BenchError(f"no netlist {path}")
-            netlist = schematic_netlist(path) if args.schematic else path.read_text()
-            vdd = chosen.vdd
+            chosen_corner = table[args.corner]
+            header = model_header(chosen_corner)
+            if not args.kit:
+                path = info.schematic if args.schematic else extracted_netlist(info)
+                if not path.is_file():
+                    raise BenchError(f"no netlist {path}")
+                netlist = schematic_netlist(path) if args.schematic else path.read_text()
+            corner_vdd = chosen_corner.vdd
             corner = args.corner
-            folder = RUNS / info.name / f"{args.bench}_{corner}"
-        if args.vdd is not None:
-            vdd = args.vdd
-        figures = run_bench(full_name(info.name), args.bench, netlist, header, vdd, folder)
+            folder = RUNS / name / f"{args.bench}_{corner}"
+        vdd = args.vdd if args.vdd is not None else (corner_vdd if chosen.powered else 0.0)
+        bus = args.bus if args.bus is not None else chosen.bus
+        outcome = run_bench(name, args.bench, netlist, header, vdd, folder, bus)
     except (BenchError, library.LibraryError, OSError, KeyError, ValueError) as error:
         print(f"vtt.sim: {error}", file=sys.stderr)
         return 2
-    report(info.name, args.bench, corner, figures)
+    conditions = f", VDD {vdd:g} V" + (f", bus {bus:g} V" if bus is not None else "")
+    report(name, args.bench, corner, outcome, conditions)
     return 0
 
 
