@@ -4,17 +4,17 @@ vtt_ebufn_2
 ``vtt_ebufn_2`` is our conventional tri-state driver. Z follows A while TE_B is low and
 floats while TE_B is high, with the pins of the kit's ``sg13g2_ebufn_2``. It is the reference
 for the failsafe driver: both are drawn on our template and share the same pre-driver, so the
-failsafe bench compares the two on equal terms. Its own supply is all that powers it, and with
-VDD off and the bus held high it leaks into the dead rail like the kit's cell.
+failsafe bench compares the two on equal terms. With its VDD off and the bus held high it
+leaks into the dead rail like the kit's cell.
 
 Circuit
 -------
 
 The pre-driver makes ``oe = !TE_B``, ``pg = NAND(A, oe)`` and ``c = NOR(A, TE_B)``, the nodes
-that the failsafe driver's pre-driver makes too. The output is a single PMOS and a single NMOS
-with their gates on ``pg`` and ``c``, where the kit stacks an enable device on each side. A
-single device needs half the width of a stack for the same drive, so the output fits two
-fingers in each row of our 3.36 um template. Device names follow the failsafe driver, whose
+that the failsafe driver's pre-driver makes too. The output has no enable device in series.
+MP1 and MN2 take their gates from ``pg`` and ``c``, where the kit stacks an enable device on
+each side. An unstacked device needs half the width of a stack for the same drive, so the
+output fits in two fingers in each row of our 3.36 um template. Device names follow the failsafe driver, whose
 pull-down is also MN2.
 
 .. list-table::
