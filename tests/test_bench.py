@@ -308,3 +308,10 @@ def test_fresh_netlist_is_taken_as_it_is(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch)
     os.utime(paths["netlist"], None)
     assert sim.extracted_netlist(info) == paths["netlist"]
+
+
+def test_library_cell_without_its_ends_is_refused():
+    library_text = ".subckt sg13g2_a A Y\nR1 A Y 1k\n.subckt sg13g2_b A Y\nR1 A Y 1k\n.ends\n"
+    assert sim.subckt_text(library_text, "sg13g2_b") == ".subckt sg13g2_b A Y\nR1 A Y 1k\n.ends\n"
+    with pytest.raises(BenchError, match="no .ends before the next .subckt"):
+        sim.subckt_text(library_text, "sg13g2_a")

@@ -56,7 +56,7 @@ def test_garbled_netlist_fails(typ, tmp_path):
 
 
 def test_netlist_without_the_cell_fails(typ, tmp_path):
-    with pytest.raises(BenchError, match="no .subckt vtt_other"):
+    with pytest.raises(BenchError, match="no complete .subckt vtt_other"):
         sim.run_bench("vtt_other", "rails", RESISTOR, sim.model_header(typ), 1.2, tmp_path)
 
 

@@ -102,8 +102,8 @@ def subckt_lines(text, name):
                     return line, lines[index + 1:end]
                 if keyword == ".subckt":
                     break
-            raise BenchError(f"the .subckt {name} has no .ends before the next .subckt or the end")
-    raise BenchError(f"the netlist holds no .subckt {name}")
+            raise BenchError(f"the netlist holds no complete .subckt {name}: no .ends before the next .subckt")
+    raise BenchError(f"the netlist holds no complete .subckt {name}")
 
 
 def subckt_ports(text, name):
@@ -129,16 +129,8 @@ def schematic_text(text):
 
 def subckt_text(text, name):
     """One .subckt of a library file such as the kit's CDL, with its .ends."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if not found and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            found.append(line)
-        elif found:
-            found.append(line)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(found) + "\n"
-    raise BenchError(f"the library holds no complete .subckt {name}")
+    header, body = subckt_lines(text, name)
+    return "\n".join([header, *body, ".ends"]) + "\n"
 
 
 @dataclass(frozen=True)
