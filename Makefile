@@ -1,6 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/vtt.toml
+CORNER ?= typ slow
 
 # The kit's magicrc and .spiceinit read PDK, whose default on this machine is another kit.
 export PDK := ihp-sg13g2
@@ -11,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells views install unit signoff test clean
+.PHONY: all cells liberty verilog views install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -27,9 +28,18 @@ build/lef/vtt_site.lef: tech/template.yaml vtt/lef.py vtt/template.py
 build/gds/vtt_%.gds: cells/vtt_%.py $(SOURCES)
 	$(PYTHON) -m vtt.build vtt_$*
 
+# Each corner's decks run in one pool of JOBS workers, one ngspice thread each.
+liberty:
+	@for corner in $(CORNER); do $(PYTHON) -m vtt.char --corner $$corner --jobs $(JOBS) || exit 1; done
+
+verilog:
+	$(PYTHON) -m vtt.verilog
+
 views:
-	mkdir -p lef
+	mkdir -p lef liberty verilog
 	cp build/lef/*.lef lef/
+	cp build/liberty/*.lib liberty/
+	cp build/verilog/*.v verilog/
 
 install:
 	bash tools/install.sh
@@ -45,6 +55,8 @@ test:
 	@bash tools/stage.sh install $(MAKE) --no-print-directory install
 	@bash tools/stage.sh unit $(MAKE) --no-print-directory unit
 	@bash tools/stage.sh cells $(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)"
+	@bash tools/stage.sh liberty $(MAKE) --no-print-directory liberty CORNER="typ slow"
+	@bash tools/stage.sh verilog $(MAKE) --no-print-directory verilog
 	@bash tools/stage.sh pending cat signoff/pending
 	@bash tools/stage.sh signoff signoff run $(CONFIG)
 

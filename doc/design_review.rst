@@ -95,8 +95,11 @@ First review
      - Characterisation did not fit 15 minutes on 2 cores.
      - high
      - Stop time and step follow each point's slew and load, enable and disable share a
-       transient, the grid may be reduced, and the stage has 20 minutes.
-     - Comes with the characteriser. ``make test`` prints each stage's time.
+       transient, the grid may be reduced, and the stage has 20 minutes. The grid is not
+       reduced. Each load of a row gets its own run, so a small load is not stepped
+       through the long window of a large one.
+     - ``make test`` prints the time of its liberty stage, which characterises both
+       corners. A run on two cores is recorded under "Run time" in the "Characterisation" document.
    * - 10
      - ``tapcell -distance 36`` leaves the first 36 um of a row without a tap, more than
        20 um from a tie (LU.a, LU.b).

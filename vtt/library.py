@@ -35,6 +35,13 @@ class CellInfo:
     def schematic(self):
         return ROOT / "cells" / f"{self.name}.cdl"
 
+    def pins_by_kind(self):
+        """Inputs, plain outputs, and the three-state or bidirectional pins."""
+        inputs = [pin for pin, direction in self.pins.items() if direction == "input"]
+        outputs = [pin for pin, direction in self.pins.items() if direction == "output"]
+        others = [pin for pin in self.pins if pin not in inputs and pin not in outputs]
+        return inputs, outputs, others
+
     def lef_pins(self):
         return {pin: DIRECTIONS[direction] for pin, direction in self.pins.items()}
 

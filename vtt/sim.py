@@ -223,7 +223,9 @@ def extracted_netlist(info):
 
 # ngspice
 
-def run_ngspice(deck, folder, timeout=TIMEOUT):
+def run_ngspice(deck, folder, timeout=TIMEOUT, tolerated=None):
+    """Runs a deck and returns its RESULT lines. An error line that matches tolerated does not fail
+    the run, and the result that it concerns is simply missing."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
@@ -231,7 +233,9 @@ def run_ngspice(deck, folder, timeout=TIMEOUT):
     init = kit_path("libs.tech", "ngspice", ".spiceinit")
     if not init.is_file():
         raise BenchError(f"the kit's .spiceinit is missing: {init}")
-    shutil.copy(init, folder / ".spiceinit")
+    # ngspice built with OpenMP runs two threads unless num_threads says otherwise, whatever
+    # OMP_NUM_THREADS holds.
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     for old in folder.glob("*.raw"):
         old.unlink()
     (folder / "bench.sp").write_text(deck)
@@ -248,7 +252,8 @@ def run_ngspice(deck, folder, timeout=TIMEOUT):
         match = RESULT.match(line.strip())
         if match:
             results[match.group(1)] = float(match.group(2))
-    errors = [line for line in log.splitlines() if FATAL.search(line)]
+    errors = [line for line in log.splitlines()
+              if FATAL.search(line) and not (tolerated and tolerated.search(line))]
     if run.returncode != 0 or errors:
         detail = "\n".join(errors[:5]) or log[-800:]
         raise BenchError(f"ngspice failed (exit {run.returncode}) in {folder}:\n{detail}")

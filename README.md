@@ -2,7 +2,7 @@
 
 VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
-Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". Characterisation, the failsafe driver and the routed block come with later work, and `signoff/pending` lists every part that is not built yet.
+Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver and the routed block come with later work, and `signoff/pending` lists every part that is not built yet.
 
 ## Setting up and running
 
@@ -10,10 +10,20 @@ On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two co
 
 ```
 make cells     # every cell's GDS, LEF and extracted netlist, in parallel
-make test      # installs what is missing, unit tests, cells, then signoff run
+make test      # installs what is missing, unit tests, cells, Liberty, Verilog, then signoff run
 ```
 
-`make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`. `make views` copies the built LEF files into the committed `lef/`, and sign-off fails when a committed view differs from a fresh build.
+`make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`.
+
+Liberty comes from our own ngspice runs on the extracted netlists, and the Verilog models take their delays from the typical Liberty, as the "Characterisation" document explains:
+
+```
+make liberty CORNER=slow   # build/liberty/vtt_slow.lib; with no CORNER, typ and slow
+make verilog               # build/verilog/vtt_NAME.v
+make views                 # copies LEF, Liberty and Verilog into lef/, liberty/ and verilog/
+```
+
+Sign-off fails when a committed view differs from a fresh build. Three-state outputs are not characterised yet, so `vtt_ebufn_2` has no Liberty and no Verilog model, and both commands say so.
 
 A bench runs on a cell's extracted netlist and prints a table of its figures and of each device's gate voltages, then each figure as `name = value`:
 
@@ -43,8 +53,8 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `lef`, `build`) and the bench runner `sim` |
-| `lef/` | committed LEF views, made by `make views` |
+| `vtt/` | generators (`magic`, `layout`, `lef`, `build`), the bench runner `sim`, the characteriser `char` and the model writer `verilog` |
+| `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `doc/` | the template, the design review table and notes on the cells |
