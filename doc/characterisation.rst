@@ -73,7 +73,7 @@ A0 = 1 and A1 = 0, against the same decks run with the default trapezoidal metho
 no larger than a 20 000th of the run. Every delay and slew of the 49 points stayed within
 0.1 ps or 0.5 % of that reference, the energies within 4 % and the input capacitance within
 0.1 %. The comparison was a one-off script run while the characteriser was written, and it
-is not kept in the repository. The hand-deck test below repeats a smaller check on every run.
+is not kept in the repository. The separate-deck test below repeats a smaller check on every run.
 
 The kit's ngspice is built with OpenMP, and it runs two threads unless ``num_threads`` is
 set, whatever ``OMP_NUM_THREADS`` holds. Every deck therefore runs with ``num_threads=1``
@@ -129,7 +129,7 @@ Tests
 -----
 
 ``tests/test_char.py`` checks the measurements. One grid point of ``vtt_inv_1`` (0.174 ns,
-39 fF) is run both by the characteriser and by the hand-built deck
+39 fF) is run both by the characteriser and by the separate deck
 ``tests/cases/char_inv_point.sp``, with a fixed 1 ps step, and the delays and slews of both
 edges must agree within 1 % or 1 ps, the input charge within 5 %. The two edges differ by
 more than that, so a swapped edge would fail. Other cases check the edge energy and the

@@ -112,7 +112,7 @@ def measures(level_a=0.0, level_b=1.2, charge_a=1e-15, charge_b=-5e-15, input_a=
 TIMES = (0.0, 1e-9, 2e-9)
 
 
-def test_edges_of_an_inverter_by_hand():
+def test_edges_of_an_inverter_against_hand_values():
     edges = char.row_edges(measures(), INVERTER, 0, 1.2, TIMES, "case")
 
     # input rising: the output falls and the supply took back 1 fC
@@ -153,18 +153,18 @@ def test_a_failed_measure_leaves_the_row_unsettled():
         char.row_edges(results, INVERTER, 0, 1.2, TIMES, "case")
 
 
-# against a hand-built deck
+# against a deck of its own
 
-def test_one_grid_point_against_a_hand_deck(typical, inverter, tmp_path):
+def test_one_grid_point_against_a_separate_deck(typical, inverter, tmp_path):
     corner, header = typical
     row = char.characterise_row("vtt_inv_1", ["A", "Y", "VDD", "VSS"], INVERTER, 2, header, inverter,
                                 corner.vdd, tmp_path / "row")
 
-    hand = tmp_path / "hand"
-    hand.mkdir()
-    (hand / "vtt_inv_1.sp").write_text(inverter)
+    separate = tmp_path / "separate"
+    separate.mkdir()
+    (separate / "vtt_inv_1.sp").write_text(inverter)
     deck = (CASES / "char_inv_point.sp").read_text()
-    results = sim.run_ngspice(deck, hand)
+    results = sim.run_ngspice(deck, separate)
 
     assert char.SLEWS[2] == 0.174 and char.LOADS[2] == 0.039
     for direction in ("rise", "fall"):

@@ -1,5 +1,6 @@
-* inv_1 by hand at one grid point of the typical corner: input slew 0.174 ns (20 to 80 percent),
-* so a straight ramp of 0.29 ns, into 39 fF for the delays and 1 fF for the input charge
+* inv_1 at one grid point of the typical corner, in a deck written apart from the characteriser.
+* The input slew is 0.174 ns (20 to 80 percent), so a straight ramp of 0.29 ns, into 39 fF for
+* the delays and 1 fF for the input charge.
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include vtt_inv_1.sp
