@@ -186,6 +186,22 @@ def step(stop):
     return stop / STEPS_PER_RUN
 
 
+def pulse_run(lines, ramp, window, vdd, load=None):
+    """Adds one transient with the input rising at the start of the first window and falling at
+    the start of the second, and returns the start, middle and stop times."""
+    start = LEAD
+    middle = start + window
+    stop = middle + window
+    largest = step(stop)
+    lines.append(f"alter @vin[pwl] = [ 0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} "
+                 f"{middle:.6g} {vdd:g} {middle + ramp:.6g} 0 ]")
+    if load is not None:
+        lines.append(f"alter cload = {load * 1e-12:.6g}")
+    # The run goes two steps past the last window, so that a measure at its end stays in range.
+    lines.append(f"tran {largest:.4g} {stop + 2 * largest:.6g} 0 {largest:.4g}")
+    return start, middle, stop
+
+
 def dut_nets(ports, held, named=None):
     """The nets of the cell's ports: the moving pin on `in`, held inputs on `high` or ground, and
     any other port on its own open node."""
@@ -220,17 +236,7 @@ def row_deck(cell, ports, arc, slew_ns, header, netlist, vdd, windows, loads=Non
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
     times = {}
     for k in range(len(LOADS)) if loads is None else loads:
-        load, window = LOADS[k], windows[k]
-        start = LEAD
-        middle = start + window
-        stop = middle + window
-        times[k] = (start, middle, stop)
-        largest = step(stop)
-        lines.append(f"alter @vin[pwl] = [ 0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} "
-                     f"{middle:.6g} {vdd:g} {middle + ramp:.6g} 0 ]")
-        lines.append(f"alter cload = {load * 1e-12:.6g}")
-        # The run goes two steps past the last window, so that a measure at its end stays in range.
-        lines.append(f"tran {largest:.4g} {stop + 2 * largest:.6g} 0 {largest:.4g}")
+        times[k] = start, middle, stop = pulse_run(lines, ramp, windows[k], vdd, LOADS[k])
         measures = {
             f"delay_a{k}": f"trig v(in) val={half:g} rise=1 targ v(out) val={half:g} {first}=1",
             f"delay_b{k}": f"trig v(in) val={half:g} fall=1 targ v(out) val={half:g} {second}=1",
@@ -270,15 +276,8 @@ def hidden_deck(cell, ports, edge, header, netlist, vdd):
     lines += [OPTIONS, ".control"]
     times = {}
     for index, slew_ns in enumerate(SLEWS):
-        ramp = ramp_time(slew_ns)
-        window = first_window(slew_ns, LOADS[0])
-        start, middle = LEAD, LEAD + window
-        stop = middle + window
-        times[index] = (start, middle, stop)
-        largest = step(stop)
-        lines.append(f"alter @vin[pwl] = [ 0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} "
-                     f"{middle:.6g} {vdd:g} {middle + ramp:.6g} 0 ]")
-        lines.append(f"tran {largest:.4g} {stop + 2 * largest:.6g} 0 {largest:.4g}")
+        times[index] = start, middle, stop = pulse_run(lines, ramp_time(slew_ns),
+                                                       first_window(slew_ns, LOADS[0]), vdd)
         for part, (begin, end) in (("a", (start, middle)), ("b", (middle, stop))):
             name = f"charge_{part}{index}"
             lines.append(f"meas tran {name} integ i(vdd) from={begin:.6g} to={end:.6g}")
