@@ -12,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells liberty verilog views install unit signoff test clean
+.PHONY: all cells liberty verilog views study install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -40,6 +40,10 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/liberty/*.lib liberty/
 	cp build/verilog/*.v verilog/
+
+# The sizing study of vtt_ebufnft_2 on its schematic, about 40 bench runs
+study: install
+	$(PYTHON) tools/ebufnft_study.py --jobs $(JOBS)
 
 install:
 	bash tools/install.sh

@@ -66,7 +66,9 @@ First review
      - medium
      - Rows at 125 C at both corners. ff 125 C stays in the pending list until a fast
        corner exists.
-     - The locked rows at 125 C, once the driver is built. ``corner:fast`` stays pending.
+     - On the schematic, ``test_schematic_meets_the_locked_row`` in
+       ``tests/test_ebufnft.py`` holds ``vtt_ebufnft_2`` to the 125 C rows at typ and slow.
+       Sign-off judges the rows once the driver is drawn. ``corner:fast`` stays pending.
    * - 6
      - ABC aborts when it maps a mux tree onto a library with no two-input gate.
      - high
@@ -112,10 +114,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification, with nothing
-simulated. All three concern the failsafe driver, which is not drawn yet, so each is
-written into the driver's design and kept in the pending list under the part that will
-test it.
+These cases were found later by reading the plan and the specification, with nothing
+simulated. The numbers are those of "Design review of the VTT plan".
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,8 @@ test it.
    * - #
      - Case
      - What the plan takes
-     - Where it stands
-   * - 1
+     - Test or run
+   * - 11
      - Row cells rely on the row NWell reaching a tap. A driver has no row NWell in its
        island columns or in the 1.80 um up to its side edge, so ``vtt_inv_1`` between two
        drivers has a floating well, and ``vtt_fill_1`` there is a well narrower than NW.a.
@@ -133,23 +133,70 @@ test it.
      - Each driver carries row NWell to both side edges, tied to VDD inside it and 1.80 um
        from the island, as written in the template document. Driver, inv_1, driver and
        driver, fill_1, driver arrays join the abutment cases.
-     - Not built yet, listed under ``cell:vtt_ebufnft_2`` and ``cell:vtt_ebufnft_4``.
-   * - 2
-     - With VDD off and the bus at 1.44 V, the gates of MN1, MP4, MP5 and MN5 sit at 0 V
-       with their Z terminal at 1.44 V, and MP5 pulls b to 1.44 V across MN3. That is
-       1.44 V of DC stress against the 1.32 V limit, which no sizing changes. No locked
-       row covers the state, because the failsafe rows use a 1.2 V bus and the tolerant
-       rows VDD at 1.2 V.
-     - The sizing study decides between biasing the VDD-gated devices from the bus when
-       VDD is off and stating a 1.2 V limit for an unpowered bus in the cell's datasheet,
-       and adds stress rows at VDD = 0 with a 1.44 V bus to the project's configuration.
-     - Not built yet, listed under ``study:ebufnft_sizing``.
-   * - 3
-     - MP6, gated by pg, connects WELL to Z as soon as A rises, while Z is still low, and
-       MP2 weakens as Z rises. The case estimates that WELL falls to about 0.6 to 0.7 V, so
-       the source junction of MP1 is forward biased during a slow edge into 600 fF. The
-       margin is judged only at DC with the driver disabled.
-     - The sizing study gates MP6 from VDD instead, which still turns it on when VDD is
-       off, and reports the worst WELL margin over driven edges into 600 fF with a limit
-       in the project's configuration.
-     - Not built yet, listed under ``study:ebufnft_sizing``.
+     - Comes with the driver's layout, listed under ``cell:vtt_ebufnft_2`` and
+       ``cell:vtt_ebufnft_4``.
+   * - 12
+     - With VDD off and the bus at 1.44 V, MN1, MN3, MN5, MP4, MP5 and MP6 hold 1.44 V
+       across their oxide at DC, over the 1.32 V limit, and no sizing changes it.
+     - The unpowered bus is limited to 1.32 V DC and 1.44 V in transients, which each
+       cell's datasheet states.
+     - The failsafe bench with ``--bus 1.32`` on the schematic of ``vtt_ebufnft_2``, in the
+       sizing study's unpowered table at five process and temperature points, where the
+       DC stress reads 1.32 V and no more. The datasheets are listed under
+       ``view:datasheets``.
+   * - 13
+     - MP6, gated by pg, joined WELL to the still-low Z on every driven rising edge, so
+       WELL fell and forward biased the source junction of MP1. Only the DC margin was
+       limited.
+     - MP6 takes its gate from VDD, and the tolerant bench reports ``well_dip_mv`` over
+       the driven edges into 600 fF under the locked 300 mV rows.
+     - ``tests/test_ebufnft.py``: ``test_schematic_meets_the_locked_row`` holds the
+       schematic to ``tolerant_well_dip_ebufnft_2`` at typ and slow, and
+       ``test_mp6_gated_from_pg_breaks_the_well_dip`` applies
+       ``tests/faults/well_tracking_pmos_from_pg.patch`` to a copy and expects the row to
+       fail at both corners. Its ``[[fault]]`` entry comes with the bench entries of the
+       drawn cell.
+
+Review of the changed plan
+--------------------------
+
+One reviewer worked the fixes of cases 12 and 13 through with ngspice runs on a first-size
+schematic sketch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - What the plan takes
+     - Test or run
+   * - 14
+     - With MP6 gated by VDD, nothing ties WELL to VDD while Z is driven high, and a
+       power-up with TE_B low and A high left WELL 0.24 to 0.51 V below VDD for
+       microseconds.
+     - MP7, a small copy of MP1 with its drain on WELL. The tolerant bench adds a
+       power-up with 100 ns and 10 us ramps under the well-dip rows, and every bench adds
+       the island's ``ddnwpsub`` junction.
+     - The tolerant bench's power-up runs, whose dips ``test_tolerant_well_dips_against_the_divider``
+       in ``tests/test_bench.py`` checks against a resistor divider with the junction in the
+       deck, and ``test_schematic_meets_the_locked_row``, which holds the schematic to
+       ``tolerant_well_dip_ebufnft_2`` at typ and slow. The sizing study reads the dip
+       after each ramp and over it.
+   * - 15
+     - The row-NWell strips at the side edges were closer to the island than NW.b1
+       allows.
+     - The island keeps 1.80 um from every other NWell, strips included, so it starts at
+       least 2.58 um from a side edge. The pre-driver's PMOS may share the island.
+     - The schematic puts the pre-driver's PMOS on the island and states an island of
+       2.52 by 4.92 um, the widest that keeps the 16-site goal. Sign-off's DRC and
+       abutment arrays judge it once the layout exists.
+   * - 16
+     - No row tested the 1.32 V unpowered bus, where the sketch read 51 nA at ff 125 C,
+       and the stress list left out MP1, MP2 and MP7.
+     - Leakage and margin rows at 1.32 V (``unpowered_*``), and the stress list names all
+       nine devices.
+     - ``test_schematic_meets_the_locked_row`` holds the schematic to every
+       ``unpowered_*`` row of ``vtt_ebufnft_2`` at typ and slow. The bench's device table
+       lists every device's gate voltages. The sizing study gives ff 125 C as
+       information, and ``corner:fast`` stays pending.

@@ -1,7 +1,10 @@
+import math
 import os
+import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -9,11 +12,13 @@ from pytest import approx
 
 from conftest import CASES, ROOT, needs
 from vtt import library, sim
-from vtt.sim import BenchError, Device
+from vtt.sim import BenchError, Device, Island
 
 PAIR = (CASES / "bus_pair.spice").read_text()
 WELL_PAIR = (CASES / "bus_well.spice").read_text()
 RESISTOR = (CASES / "bus_resistor.spice").read_text()
+WELL_DIVIDER = (CASES / "bus_well_divider.spice").read_text()
+ISLAND = Island("WELL", 2.52, 4.92)
 
 
 @pytest.fixture(scope="module")
@@ -70,10 +75,32 @@ def test_tolerant_enables_only_after_the_release():
 
 def test_well_margin_against_the_divider(typ, tmp_path):
     # WELL sits at 3/4 of the bus, so the margin is a quarter of it
-    unpowered = figures_of("vtt_pair", "failsafe", WELL_PAIR, typ, 0.0, tmp_path / "failsafe", bus=1.32)
-    tolerant = figures_of("vtt_pair", "tolerant", WELL_PAIR, typ, 1.2, tmp_path / "tolerant")
+    unpowered = figures_of("vtt_pair", "failsafe", WELL_PAIR, typ, 0.0, tmp_path / "failsafe", bus=1.32,
+                           island=ISLAND)
+    tolerant = figures_of("vtt_pair", "tolerant", WELL_PAIR, typ, 1.2, tmp_path / "tolerant", island=ISLAND)
     assert unpowered["well_margin_mv"] == approx(330, abs=1)
     assert tolerant["well_margin_mv"] == approx(360, abs=1)
+    assert "well_dip_mv" not in unpowered
+
+
+def test_tolerant_well_dips_against_the_divider(typ, tmp_path):
+    outcome = sim.run_bench("vtt_pair", "tolerant", WELL_DIVIDER, typ, 1.2, tmp_path,
+                            island=sim.stated_island(WELL_DIVIDER))
+
+    # WELL at 0.9 V under Z held at 1.44 V by the load
+    assert outcome.dips["driven edges"] == approx(540, abs=0.01)
+    assert outcome.figures["well_dip_mv"] == approx(540, abs=0.01)
+    assert outcome.figures["well_margin_mv"] == approx(540, abs=0.01)
+
+    # VDD / 4 is 300 mV, and the island's 10.1 fF at 0.9 V reverse, charged at 9 V/us through 750 ohm, adds 68 uV
+    assert outcome.dips["power-up 100 ns"] == approx(300.068, abs=0.002)
+    assert outcome.dips["power-up 10 us"] == approx(300.0007, abs=0.0002)
+
+    junction = "Xisland WELL VSS ddnwpsub w=2.52u l=4.92u"
+    for run in ("", "driven_edges", "power_up_100_ns", "power_up_10_us"):
+        deck = (tmp_path / run / "bench.sp").read_text()
+        assert junction in sim.subckt_lines(deck, "vtt_pair")[1]
+        assert re.search(r"^\.lib \S+/cornerDIO\.lib dio_tt$", deck, re.MULTILINE)
 
 
 # current signs against Ohm's law
@@ -143,6 +170,177 @@ def test_stress_figures_pick_the_worst_device_in_both_orders():
         figures = sim.bus_figures(devices, PORTS, False, 0.0, 1.2, dc, tran, 1e-9).figures
         assert figures["vstress_dc_v"] == approx(1.8)
         assert figures["vstress_peak_v"] == approx(1.8)
+
+
+# well dips
+
+def transient(times, vdd, z, well, a=None):
+    zeros = [0.0] * len(times)
+    return {"time": times, "v(vdd)": vdd, "v(z)": z, "v(xdut.well)": well, "v(a)": a or zeros, "v(vss)": zeros}
+
+
+def test_well_dip_window_opens_at_its_start():
+    # dips of 500, 300 and 100 mV at 0.9, 1 and 2 ns
+    tran = transient([0.9e-9, 1e-9, 2e-9], [1.2] * 3, [0.0] * 3, [0.7, 0.9, 1.1])
+    assert sim.well_dip(tran, PORTS, 0.9e-9) == approx(500)
+    assert sim.well_dip(tran, PORTS, math.nextafter(1e-9, 0)) == approx(300)
+    assert sim.well_dip(tran, PORTS, 1e-9) == approx(300)
+    assert sim.well_dip(tran, PORTS, math.nextafter(1e-9, 1)) == approx(100)
+    assert sim.well_dip(tran, PORTS, 2e-9) == approx(100)
+
+
+def test_well_dip_reads_the_higher_of_vdd_and_z():
+    powered = transient([0.0, 1e-9], [1.2, 1.2], [0.3, 0.0], [1.0, 1.1])
+    unpowered = transient([0.0, 1e-9], [0.3, 0.0], [1.44, 1.44], [1.0, 1.1])
+    assert sim.well_dip(powered, PORTS) == approx(200)
+    assert sim.well_dip(unpowered, PORTS) == approx(440)
+
+
+def test_well_dip_refuses_an_empty_window_and_missing_vectors():
+    tran = transient([0.0, 1e-9], [1.2, 1.2], [0.0, 0.0], [0.9, 0.9])
+    with pytest.raises(BenchError, match="ends at 1e-09 s, before the well dip's window at 1.1e-09 s"):
+        sim.well_dip(tran, PORTS, 1.1e-9)
+    for name in ("v(xdut.well)", "v(z)", "time"):
+        partial = dict(tran)
+        del partial[name]
+        with pytest.raises(BenchError, match=f"the transient results hold no {re.escape(name)}"):
+            sim.well_dip(partial, PORTS)
+
+
+# further runs of a bench
+
+def well_plots():
+    dc, tran = plots()
+    dc["v(xdut.well)"] = [1.1]
+    tran["v(xdut.well)"] = [1.1, 1.1]
+    return dc, tran
+
+
+def further_runs(driven_well):
+    # the power-up dips 400 mV, and the driven edges 600 mV before their window opens at 1 ns
+    powerup = transient([0.0, 1e-9, 2e-9], [0.0, 1.2, 1.2], [0.0] * 3, [0.0, 0.8, 1.1])
+    driven = transient([0.0, 1e-9, 2e-9], [1.2] * 3, [1.44] * 3, [0.84, driven_well, 1.2])
+    return [("driven edges", driven, 2e-9, 1e-9), ("power-up 100 ns", powerup, 2e-9, 0.0)]
+
+
+def test_worst_well_dip_in_both_orders():
+    dc, tran = well_plots()
+    outcome = sim.bus_figures([FIRST], PORTS, True, 1.2, 1.44, dc, tran, 1e-9, further_runs(1.14))
+    assert outcome.dips == approx({"driven edges": 300, "power-up 100 ns": 400})
+    assert outcome.figures["well_dip_mv"] == approx(400)
+    outcome = sim.bus_figures([FIRST], PORTS, True, 1.2, 1.44, dc, tran, 1e-9, further_runs(0.94))
+    assert outcome.dips == approx({"driven edges": 500, "power-up 100 ns": 400})
+    assert outcome.figures["well_dip_mv"] == approx(500)
+    assert outcome.figures["well_margin_mv"] == approx(340)
+
+
+def test_no_well_dip_without_a_window_or_a_well():
+    dc, tran = well_plots()
+    runs = [(label, plot, stop, None) for label, plot, stop, _ in further_runs(0.94)]
+    outcome = sim.bus_figures([FIRST], PORTS, True, 1.2, 1.44, dc, tran, 1e-9, runs)
+    assert outcome.dips == {} and "well_dip_mv" not in outcome.figures
+    dc, tran = plots()
+    outcome = sim.bus_figures([FIRST], PORTS, False, 1.2, 1.44, dc, tran, 1e-9, further_runs(0.94))
+    assert outcome.dips == {} and "well_dip_mv" not in outcome.figures
+
+
+def test_peak_stress_over_every_run_in_both_orders():
+    # the main run peaks at 1.3 V across XM1's gate and drain, and the power-up drives A to 1.4 V, then 1.2 V
+    dc, tran = plots()
+    for level, peak in ((1.4, 1.4), (1.2, 1.3)):
+        powerup = transient([0.0, 1e-9], [0.0, 1.2], [0.0, 0.0], [0.0, 0.9], a=[0.0, level])
+        runs = [("power-up 100 ns", powerup, 1e-9, 0.0)]
+        outcome = sim.bus_figures([FIRST], PORTS, False, 1.2, 1.44, dc, tran, 1e-9, runs)
+        assert outcome.stress["XM1"].peak_vgs == approx(level)
+        assert outcome.figures["vstress_peak_v"] == approx(peak)
+        assert outcome.figures["vstress_dc_v"] == approx(1.2)
+
+
+def test_short_further_run_is_an_error():
+    dc, tran = well_plots()
+    runs = further_runs(0.94)
+    label, plot, _, start = runs[1]
+    runs[1] = (label, plot, 3e-9, start)
+    with pytest.raises(BenchError, match=f"the {label} run stopped at 2e-09 s of 3e-09 s"):
+        sim.bus_figures([FIRST], PORTS, True, 1.2, 1.44, dc, tran, 1e-9, runs)
+
+
+def test_powerup_ramps_vdd_and_a_with_the_switch_open():
+    for ramp in sim.POWERUP_RAMPS:
+        stimulus = sim.powerup_stimulus(1.2, ramp)
+        assert stimulus.points["vdd"] == stimulus.points["a"] == [(0.0, 0.0), (ramp, 1.2)]
+        assert (stimulus.points["te_b"], stimulus.points["connect"]) == ([(0.0, 0.0)], [(0.0, 0.0)])
+        assert stimulus.marks == {"start": 0.0}
+        assert stimulus.now == approx(ramp + sim.POWERUP_HOLD)
+
+
+def test_driven_edges_start_from_the_settled_bus():
+    stimulus = sim.tolerant_stimulus(1.2, 1.44, sim.DRIVE_PHASES)
+    assert stimulus.points["bus"] == [(0.0, 1.44)]
+    (_, closed), (opening, _), (released, open_level) = stimulus.points["connect"]
+    (_, disabled), (enabling, _), (_, enabled) = stimulus.points["te_b"]
+    assert (closed, open_level, disabled, enabled) == (1.0, 0.0, 1.2, 0.0)
+    assert opening < released < stimulus.marks["enable"] == enabling
+    assert stimulus.points["a"][1][0] > enabling
+    assert sim.tolerant_stimulus(1.2, 1.44).marks["enable"] > enabling
+
+
+# the island junction
+
+def test_island_as_the_schematic_states_it():
+    assert sim.stated_island(WELL_DIVIDER) == ISLAND
+    assert sim.stated_island(WELL_DIVIDER.replace("*.ISLAND WELL", "*.island well")) == Island("well", 2.52, 4.92)
+    assert sim.stated_island(PAIR) is None
+
+
+def test_island_sizes_around_zero():
+    stated = "*.ISLAND WELL w=2.52u l=4.92u"
+    assert sim.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=0.001u l=4.92u")).width == 0.001
+    assert sim.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=2.52u l=0.001u")).length == 0.001
+    for size in ("w=0u l=4.92u", "w=2.52u l=0.0u", "w=-2.52u l=4.92u"):
+        with pytest.raises(BenchError, match=re.escape(f"cannot read '*.ISLAND WELL {size}'")):
+            sim.stated_island(WELL_DIVIDER.replace(stated, f"*.ISLAND WELL {size}"))
+
+
+def test_garbled_or_doubled_island_is_refused():
+    stated = "*.ISLAND WELL w=2.52u l=4.92u"
+    for garbled in ("*.ISLAND WELL w=2.52 l=4.92u", "*.ISLAND w=2.52u l=4.92u", "*.ISLAND WELL",
+                    "*.ISLAND WELL w=2..52u l=4.92u", "*.ISLAND WELL w=.u l=4.92u"):
+        with pytest.raises(BenchError, match=re.escape(f"cannot read '{garbled}', which should read like")):
+            sim.stated_island(WELL_DIVIDER.replace(stated, garbled))
+    with pytest.raises(BenchError, match="states its island twice"):
+        sim.stated_island(WELL_DIVIDER + "*.ISLAND WELL w=1.26u l=4.92u\n")
+
+
+def test_island_junction_goes_into_the_named_cell():
+    netlist = sim.with_island((CASES / "bus_well_two.spice").read_text(), "vtt_pair", ISLAND)
+    _, body = sim.subckt_lines(netlist, "vtt_pair")
+    _, half = sim.subckt_lines(netlist, "vtt_pair_half")
+    assert body[-1] == "Xisland WELL VSS ddnwpsub w=2.52u l=4.92u"
+    assert not any("ddnwpsub" in line for line in half)
+
+
+def test_island_junction_is_refused_without_its_nets_or_cell():
+    cases = {"vtt_pair has no VSS port": (WELL_DIVIDER.replace("VSS", "GND"), "vtt_pair", ISLAND),
+             "vtt_pair has no net NW, the island": (WELL_DIVIDER, "vtt_pair", Island("NW", 2.52, 4.92)),
+             "holds no complete .subckt vtt_quad": (WELL_DIVIDER, "vtt_quad", ISLAND)}
+    for message, (netlist, name, island) in cases.items():
+        with pytest.raises(BenchError, match=message):
+            sim.with_island(netlist, name, island)
+
+
+def test_well_without_an_island_is_refused(tmp_path):
+    with pytest.raises(BenchError, match="vtt_pair has a WELL net but states no island size"):
+        sim.run_bench("vtt_pair", "tolerant", WELL_DIVIDER, "", 1.2, tmp_path)
+    assert not (tmp_path / "bench.sp").exists()
+
+
+def test_models_include_the_diodes_of_the_corner():
+    table = sim.corners()
+    for corner, section in (("typ", "dio_tt"), ("slow", "dio_ss")):
+        lines = [line.split() for line in sim.model_header(table[corner]).splitlines() if "cornerDIO" in line]
+        assert [(words[0], words[2]) for words in lines] == [(".lib", section)]
+        assert re.search(rf"^\.LIB {section}\s*$", Path(lines[0][1]).read_text(), re.MULTILINE)
 
 
 # errors

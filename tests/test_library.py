@@ -25,10 +25,23 @@ def test_build_refuses_an_unknown_cell():
     assert "unknown cell 'nand9_1'" in run.stderr
 
 
-def test_every_cell_has_its_sources():
+def test_every_cell_has_its_schematic():
     for info in library.load().values():
-        assert info.source.is_file(), info.source
         assert info.schematic.is_file(), info.schematic
+
+
+def test_only_drawn_cells_are_built():
+    run = subprocess.run([sys.executable, "-m", "vtt.build", "--list"], cwd=ROOT, capture_output=True, text=True)
+    listed = run.stdout.split()
+    cells = library.load()
+    assert run.returncode == 0 and listed
+    assert listed == [name for name, info in cells.items() if info.source.is_file()]
+    assert library.cell("inv_1").drawn and not library.CellInfo("vtt_nand9_1", "row").drawn
+    undrawn = [info for info in cells.values() if not info.drawn]
+    for info in undrawn:
+        check = subprocess.run([sys.executable, "-m", "vtt.build", "--check", info.short], cwd=ROOT,
+                               capture_output=True, text=True)
+        assert check.returncode == 2 and "has a schematic but no layout source" in check.stderr
 
 
 def test_bad_kind_is_refused(tmp_path):

@@ -28,8 +28,8 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
 fi
 
 # Python packages
-if ! "$python" -c 'import pytest, yaml, klayout.db' >/dev/null 2>&1; then
+if ! "$python" -c 'import pytest, yaml, klayout.db, matplotlib' >/dev/null 2>&1; then
   "$python" -m pip install --quiet --disable-pip-version-check -r requirements.txt
 fi
-"$python" -c 'import pytest, yaml, klayout.db'
+"$python" -c 'import pytest, yaml, klayout.db, matplotlib'
 echo "install: tools and Python packages are in place"

@@ -33,16 +33,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vtt.build", description=__doc__)
     parser.add_argument("cells", nargs="*", help="cell names, short (inv_1) or full (vtt_inv_1)")
     parser.add_argument("--sites", action="store_true", help="write build/lef/vtt_site.lef")
-    parser.add_argument("--list", action="store_true", help="print every cell's full name")
+    parser.add_argument("--list", action="store_true", help="print the full name of every cell that has a layout source")
     parser.add_argument("--check", action="store_true", help="only check that the named cells exist")
     args = parser.parse_args(argv)
     try:
         if args.list:
-            print(" ".join(library.load()))
+            print(" ".join(name for name, info in library.load().items() if info.drawn))
             return 0
         if args.check:
             for name in args.cells:
-                library.cell(name)
+                info = library.cell(name)
+                if not info.drawn:
+                    raise library.LibraryError(f"{info.short} has a schematic but no layout source "
+                                               f"{info.source.relative_to(ROOT)} yet")
             return 0
         template = load_template()
         if args.sites:

@@ -35,6 +35,10 @@ class CellInfo:
     def schematic(self):
         return ROOT / "cells" / f"{self.name}.cdl"
 
+    @property
+    def drawn(self):
+        return self.source.is_file()
+
     def pins_by_kind(self):
         """Inputs, plain outputs, and the three-state or bidirectional pins."""
         inputs = [pin for pin, direction in self.pins.items() if direction == "input"]

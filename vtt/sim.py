@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from vtt import KIT, ROOT, full_name
@@ -26,6 +26,8 @@ FATAL = re.compile(r"\berror\b|\bignored\b|not a valid|unknown subckt|could not 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 BENCH_NETS = {"A": "a", "TE_B": "te_b", "Z": "z", "VDD": "vdd", "VSS": "vss"}
 WELL = "well"
+ISLAND = re.compile(r"^\*\.ISLAND\b(.*)$", re.IGNORECASE)
+ISLAND_SIZE = re.compile(r"^\s+(\w+)\s+w=(\d+(?:\.\d*)?|\.\d+)u\s+l=(\d+(?:\.\d*)?|\.\d+)u\s*$", re.IGNORECASE)
 
 EDGE = 100e-12
 STEP = 10e-12
@@ -34,6 +36,11 @@ HOLD = 2e-9
 DRIVE = 5e-9
 LOAD = 600e-15
 INPUT_TOGGLES = 2
+
+# Power-up ramps of the tolerant bench, each its own transient, and the time kept after each ramp
+POWERUP_RAMPS = (100e-9, 10e-6)
+POWERUP_HOLD = 2e-6
+POWERUP_STEPS = 400
 
 
 class BenchError(RuntimeError):
@@ -72,6 +79,7 @@ def model_header(corner):
     models = kit_path("libs.tech", "ngspice", "models")
     return "\n".join([f"* {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
                       f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+                      f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
                       f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g}", ""])
 
@@ -197,6 +205,56 @@ def subckt_nets(text, name):
     return nets
 
 
+# the island junction
+
+@dataclass(frozen=True)
+class Island:
+    net: str
+    width: float
+    length: float
+
+
+def stated_island(text):
+    """The WELL island that a schematic states on its *.ISLAND line, in um, or None."""
+    found = None
+    for line in text.splitlines():
+        match = ISLAND.match(line.strip())
+        if not match:
+            continue
+        size = ISLAND_SIZE.match(match.group(1))
+        if not size or float(size.group(2)) <= 0 or float(size.group(3)) <= 0:
+            raise BenchError(f"cannot read '{line.strip()}', which should read like *.ISLAND WELL w=2.52u l=4.92u")
+        if found:
+            raise BenchError("the schematic states its island twice")
+        found = Island(size.group(1), float(size.group(2)), float(size.group(3)))
+    return found
+
+
+def with_island(text, name, island):
+    """The netlist with the island's NWell-to-substrate junction inside the cell, as the kit's
+    ddnwpsub diode. Magic's extraction leaves that junction out."""
+    ports = subckt_ports(text, name)
+    substrate = [port for port in ports if port.upper() == "VSS"]
+    if not substrate:
+        raise BenchError(f"{name} has no VSS port for the island's junction")
+    if island.net.lower() not in subckt_nets(text, name):
+        raise BenchError(f"{name} has no net {island.net}, the island that it states")
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and keyword == ".ends":
+            junction = (f"Xisland {island.net} {substrate[0]} ddnwpsub "
+                        f"w={island.width:g}u l={island.length:g}u")
+            return "\n".join(lines[:index] + [junction] + lines[index:]) + "\n"
+    raise BenchError(f"the netlist holds no complete .subckt {name}")
+
+
 def stale(target, sources):
     if not target.is_file():
         return True
@@ -305,6 +363,10 @@ class Stimulus:
     def __init__(self, **levels):
         self.now = 0.0
         self.points = {name: [(0.0, level)] for name, level in levels.items()}
+        self.marks = {}
+
+    def mark(self, name):
+        self.marks[name] = self.now
 
     def hold(self, duration):
         self.now += duration
@@ -350,6 +412,7 @@ def release_bus(stimulus, vdd, bus):
 
 
 def enable_driver(stimulus, vdd, bus):
+    stimulus.mark("enable")
     stimulus.ramp(te_b=0.0)
     stimulus.hold(DRIVE)
 
@@ -365,11 +428,24 @@ def toggle_input(stimulus, vdd, bus):
 # The driver is enabled only after the release, so the bus source never holds the bus while it drives.
 TOLERANT_PHASES = (hold_bus, toggle_bus, release_bus, enable_driver, toggle_input)
 
+# The driven edges once more, from the settled state. After the bus's own fast rise WELL lags Z for
+# many nanoseconds, and that lag is the bus's edge, not the driver's.
+DRIVE_PHASES = (hold_bus, release_bus, enable_driver, toggle_input)
 
-def tolerant_stimulus(vdd, bus):
+
+def tolerant_stimulus(vdd, bus, phases=TOLERANT_PHASES):
     stimulus = Stimulus(vdd=vdd, te_b=vdd, a=0.0, bus=bus, connect=1.0)
-    for phase in TOLERANT_PHASES:
+    for phase in phases:
         phase(stimulus, vdd, bus)
+    return stimulus
+
+
+def powerup_stimulus(vdd, ramp):
+    """VDD from 0 V with the driver enabled and A high, Z on the load and the bus source away."""
+    stimulus = Stimulus(vdd=0.0, te_b=0.0, a=0.0, bus=0.0, connect=0.0)
+    stimulus.mark("start")
+    stimulus.ramp(ramp, vdd=vdd, a=vdd)
+    stimulus.hold(POWERUP_HOLD)
     return stimulus
 
 
@@ -384,7 +460,7 @@ def dut_line(name, ports):
     return f"xdut {' '.join(BENCH_NETS[port.upper()] for port in ports)} {name}"
 
 
-def bus_deck(bench, name, ports, header, netlist, stimulus, released):
+def bus_deck(bench, name, ports, header, netlist, stimulus, released, step=STEP):
     if released:
         # The bus source reaches Z through a switch that opens at the release, so Z then floats on the load.
         bus = [f"vbus bus 0 {stimulus.pwl('bus')}",
@@ -409,7 +485,7 @@ def bus_deck(bench, name, ports, header, netlist, stimulus, released):
         "set filetype=ascii",
         "op",
         "write dc.raw",
-        f"tran {STEP:g} {stimulus.now:.9g} 0 {STEP:g}",
+        f"tran {step:.6g} {stimulus.now:.9g} 0 {step:.6g}",
         "write tran.raw",
         ".endc",
         ".end", ""])
@@ -450,6 +526,7 @@ class Outcome:
     figures: dict
     stress: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
+    dips: dict = field(default_factory=dict)
 
 
 def worst(values):
@@ -477,29 +554,55 @@ def voltages(plot, net, ports, analysis):
     return vector(plot, probe(net, ports), analysis)
 
 
-def device_stress(device, ports, dc, tran):
+def device_stress(device, ports, dc, trans):
     def across(plot, analysis, other):
         gate = voltages(plot, device.gate, ports, analysis)
         return [abs(g - o) for g, o in zip(gate, voltages(plot, other, ports, analysis))]
 
     return Stress(dc_vgs=across(dc, "DC", device.source)[0],
                   dc_vgd=across(dc, "DC", device.drain)[0],
-                  peak_vgs=max(across(tran, "transient", device.source)),
-                  peak_vgd=max(across(tran, "transient", device.drain)))
+                  peak_vgs=max(max(across(tran, "transient", device.source)) for tran in trans),
+                  peak_vgd=max(max(across(tran, "transient", device.drain)) for tran in trans))
 
 
-def bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stop):
+def check_stop(tran, stop, label="the transient"):
     times = vector(tran, "time", "transient")
     if times[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
+        raise BenchError(f"{label} stopped at {times[-1]:.4g} s of {stop:.4g} s")
+    return times
+
+
+def well_dip(tran, ports, start=0.0):
+    """The largest max(VDD, Z) - V(WELL) from start on, in mV."""
+    times = vector(tran, "time", "transient")
+    vdd = voltages(tran, "VDD", ports, "transient")
+    z = voltages(tran, "Z", ports, "transient")
+    well = vector(tran, probe(WELL, ports), "transient")
+    dips = [max(v, o) - w for t, v, o, w in zip(times, vdd, z, well) if t >= start]
+    if not dips:
+        raise BenchError(f"the transient ends at {times[-1]:.4g} s, before the well dip's window at {start:.4g} s")
+    return max(dips) * 1e3
+
+
+def bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stop, others=()):
+    """Figures of one bus bench. others holds (label, transient, stop, dip_from) of each further run,
+    where dip_from is the start of its well dip's window, or None where it has none."""
+    check_stop(tran, stop)
+    for label, plot, end, _ in others:
+        check_stop(plot, end, f"the {label} run")
     figures = {"ivdd_na": vector(dc, "i(vvdd)", "DC")[0] * 1e9,
                "ibus_na": -vector(dc, "i(vbus)", "DC")[0] * 1e9}
+    dips = {}
     if has_well:
         figures["well_margin_mv"] = (max(vdd, bus) - vector(dc, probe(WELL, ports), "DC")[0]) * 1e3
-    stress = {device.name: device_stress(device, ports, dc, tran) for device in devices}
+        dips = {label: well_dip(plot, ports, start) for label, plot, _, start in others if start is not None}
+        if dips:
+            figures["well_dip_mv"] = worst(dips)[1]
+    trans = [tran] + [plot for _, plot, _, _ in others]
+    stress = {device.name: device_stress(device, ports, dc, trans) for device in devices}
     figures["vstress_dc_v"] = worst({name: max(s.dc_vgs, s.dc_vgd) for name, s in stress.items()})[1]
     figures["vstress_peak_v"] = worst({name: max(s.peak_vgs, s.peak_vgd) for name, s in stress.items()})[1]
-    return Outcome(figures, stress, {device.name: device for device in devices})
+    return Outcome(figures, stress, {device.name: device for device in devices}, dips)
 
 
 def rails_figures(results):
@@ -510,31 +613,47 @@ def rails_figures(results):
 
 # benches
 
-def run_rails(cell, netlist, header, vdd, bus, folder):
+def run_rails(cell, netlist, header, vdd, bus, folder, island=None):
     if bus is not None:
         raise BenchError("the rails bench has no bus, so --bus has no meaning for it")
     ports = subckt_ports(netlist, cell)
     return Outcome(rails_figures(run_ngspice(rails_deck(cell, ports, header, netlist, vdd), folder)))
 
 
-def run_bus(bench, cell, netlist, header, vdd, bus, folder, stimulus, released):
+def run_bus(bench, cell, netlist, header, vdd, bus, folder, stimulus, released, island, others=()):
+    """Runs the bench's main transient, then each of others, a (label, stimulus, step, dip) apiece,
+    in a folder of its own with the bus switch. dip names the mark that opens its well dip's window."""
     ports = subckt_ports(netlist, cell)
     devices = mos_devices(netlist, cell)
     has_well = WELL in subckt_nets(netlist, cell)
+    if has_well:
+        if island is None:
+            raise BenchError(f"{cell} has a WELL net but states no island size, so the bench cannot add "
+                             f"its NWell-to-substrate junction")
+        netlist = with_island(netlist, cell, island)
     run_ngspice(bus_deck(bench, cell, ports, header, netlist, stimulus, released), folder)
     dc = read_raw(Path(folder) / "dc.raw")
     tran = read_raw(Path(folder) / "tran.raw")
-    return bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now)
+    runs = []
+    for label, other, step, dip in others:
+        run_folder = Path(folder) / re.sub(r"\W+", "_", label)
+        run_ngspice(bus_deck(bench, cell, ports, header, netlist, other, True, step), run_folder)
+        runs.append((label, read_raw(run_folder / "tran.raw"), other.now, other.marks[dip] if dip else None))
+    return bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now, runs)
 
 
-def run_failsafe(cell, netlist, header, vdd, bus, folder):
+def run_failsafe(cell, netlist, header, vdd, bus, folder, island=None):
     stimulus = failsafe_stimulus(vdd, bus)
-    return run_bus("failsafe", cell, netlist, header, vdd, bus, folder, stimulus, released=False)
+    return run_bus("failsafe", cell, netlist, header, vdd, bus, folder, stimulus, False, island)
 
 
-def run_tolerant(cell, netlist, header, vdd, bus, folder):
-    stimulus = tolerant_stimulus(vdd, bus)
-    return run_bus("tolerant", cell, netlist, header, vdd, bus, folder, stimulus, released=True)
+def run_tolerant(cell, netlist, header, vdd, bus, folder, island=None):
+    others = [("driven edges", tolerant_stimulus(vdd, bus, DRIVE_PHASES), STEP, "enable")]
+    for ramp in POWERUP_RAMPS:
+        length = f"{ramp * 1e6:g} us" if ramp >= 1e-6 else f"{ramp * 1e9:g} ns"
+        others.append((f"power-up {length}", powerup_stimulus(vdd, ramp), ramp / POWERUP_STEPS, "start"))
+    return run_bus("tolerant", cell, netlist, header, vdd, bus, folder, tolerant_stimulus(vdd, bus), True, island,
+                   others)
 
 
 @dataclass(frozen=True)
@@ -556,14 +675,15 @@ def bench(name):
     return BENCHES[name]
 
 
-def run_bench(cell, name, netlist_text, header, vdd, folder, bus=None):
+def run_bench(cell, name, netlist_text, header, vdd, folder, bus=None, island=None):
     chosen = bench(name)
     if bus is None:
         bus = chosen.bus
-    return chosen.run(cell, netlist_text, header, vdd, bus, folder)
+    return chosen.run(cell, netlist_text, header, vdd, bus, folder, island)
 
 
-def report(cell, name, corner, outcome, conditions="", out=sys.stdout):
+def report(cell, name, corner, outcome, conditions="", out=None):
+    out = out or sys.stdout
     print(f"{name} bench, {cell}, corner {corner}{conditions}", file=out)
     figures = outcome.figures
     width = max(len(figure) for figure in figures)
@@ -583,6 +703,12 @@ def report(cell, name, corner, outcome, conditions="", out=sys.stdout):
             print(f"  {labels[device]:<{width}}  {stress.dc_vgs:7.3f}  {stress.dc_vgd:7.3f}  "
                   f"{stress.peak_vgs:8.3f}  {stress.peak_vgd:8.3f}", file=out)
         print(file=out)
+    if outcome.dips:
+        width = max(len(phase) for phase in outcome.dips)
+        print(f"  {'well dip over':<{width}}  {'mV':>7}", file=out)
+        for phase, value in outcome.dips.items():
+            print(f"  {phase:<{width}}  {value:7.1f}", file=out)
+        print(file=out)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}", file=out)
 
@@ -601,6 +727,10 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--bus", type=float, help="the bus level, for the failsafe and tolerant benches")
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--temp", type=float, help="a temperature other than the corner's, for studies")
+    # The kit's diode corners are tt, ss and ff only, so the skewed MOS corners are left out.
+    parser.add_argument("--process", choices=("tt", "ss", "ff"),
+                        help="a process other than the corner's, for studies")
     parser.add_argument("--schematic", action="store_true", help="simulate the CDL, not the extracted netlist")
     parser.add_argument("--kit", action="store_true",
                         help="the cell is one of the kit's standard cells, simulated from the kit's CDL")
@@ -613,10 +743,15 @@ def main(argv=None):
             name = args.cell
             cdl = kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
             netlist = schematic_text(subckt_text(cdl.read_text(), name))
+            island = None
         else:
             info = library.cell(args.cell)
             name = full_name(info.name)
+            # The island is the one that the schematic states, also for an extracted netlist.
+            island = stated_island(info.schematic.read_text()) if info.schematic.is_file() else None
         if os.environ.get("SIGNOFF_NETLIST"):
+            if args.temp is not None or args.process is not None:
+                raise BenchError("--temp and --process are for studies, and sign-off sets its own corner")
             netlist = Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
             header = Path(signoff_setting("SIGNOFF_HEADER")).read_text()
             # The header may carry the corner's own .temp, and the last .temp in a deck wins.
@@ -629,6 +764,10 @@ def main(argv=None):
             if args.corner not in table:
                 raise BenchError(f"unknown corner '{args.corner}'; the corners are {', '.join(table)}")
             chosen_corner = table[args.corner]
+            if args.temp is not None:
+                chosen_corner = replace(chosen_corner, temp=args.temp)
+            if args.process is not None:
+                chosen_corner = replace(chosen_corner, process=args.process)
             header = model_header(chosen_corner)
             if not args.kit:
                 path = info.schematic if args.schematic else extracted_netlist(info)
@@ -637,10 +776,20 @@ def main(argv=None):
                 netlist = schematic_netlist(path) if args.schematic else path.read_text()
             corner_vdd = chosen_corner.vdd
             corner = args.corner
-            folder = RUNS / name / f"{args.bench}_{corner}"
+            if chosen_corner != table[args.corner]:
+                corner = f"{args.corner} ({chosen_corner.process}, {chosen_corner.temp:g} C)"
+            folder = None
         vdd = args.vdd if args.vdd is not None else (corner_vdd if chosen.powered else 0.0)
         bus = args.bus if args.bus is not None else chosen.bus
-        outcome = run_bench(name, args.bench, netlist, header, vdd, folder, bus)
+        if folder is None:
+            # Runs under other conditions get folders of their own, so that they may run side by side.
+            conditions = [args.bench, args.corner, chosen_corner.process, f"{chosen_corner.temp:g}C", f"vdd{vdd:g}"]
+            if bus is not None:
+                conditions.append(f"bus{bus:g}")
+            if args.schematic:
+                conditions.append("schematic")
+            folder = RUNS / name / "_".join(conditions)
+        outcome = run_bench(name, args.bench, netlist, header, vdd, folder, bus, island)
     except (BenchError, library.LibraryError, OSError, KeyError, ValueError) as error:
         print(f"vtt.sim: {error}", file=sys.stderr)
         return 2

@@ -2,7 +2,7 @@
 
 VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
-Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver and the routed block come with later work, and `signoff/pending` lists every part that is not built yet.
+Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` exists as a schematic, sized in the "Sizing of vtt_ebufnft_2" document, and its layout and the routed block come with later work. `signoff/pending` lists every part that is not built yet.
 
 ## Setting up and running
 
@@ -30,16 +30,19 @@ A bench runs on a cell's extracted netlist and prints a table of its figures and
 ```
 python -m vtt.sim tap_1 --bench rails --corner slow
 python -m vtt.sim ebufn_2 --bench failsafe --vdd 0 --bus 1.2
-python -m vtt.sim ebufn_2 --bench tolerant --vdd 1.2 --bus 1.44
+python -m vtt.sim ebufnft_2 --bench failsafe --vdd 0 --bus 1.32 --schematic
+python -m vtt.sim ebufnft_2 --bench tolerant --vdd 1.2 --bus 1.44 --schematic
 ```
 
 | Bench | Conditions | Figures |
 |---|---|---|
 | rails | rails at the corner's VDD, for cells with no signal pins | leak_pa |
 | failsafe | VDD at 0 V (or `--vdd`), A and TE_B low, the bus on Z at 1.2 V (or `--bus`), then toggled with 100 ps edges | ivdd_na, ibus_na, vstress_dc_v, vstress_peak_v, and well_margin_mv for a cell with a WELL net |
-| tolerant | VDD at the corner's value, TE_B high, the bus at 1.44 V, toggled, then released onto 600 fF before the driver is enabled and A toggles | the same figures |
+| tolerant | VDD at the corner's value, TE_B high, the bus at 1.44 V, toggled, then released onto 600 fF before the driver is enabled and A toggles. The release, enable and toggles run once more from the settled state, and a power-up with TE_B low and A following VDD runs with ramps of 100 ns and 10 us | the same figures, and well_dip_mv for a cell with a WELL net |
 
-`--corner` picks a corner from the locked limits, and `--schematic` simulates the CDL in place of the extracted netlist. `--kit` runs a bench on one of the kit's standard cells, read from the kit's CDL where it lies under `$PDK_ROOT`, so that `python -m vtt.sim sg13g2_ebufn_2 --kit --bench failsafe` puts the kit's leak beside ours. A netlist older than its GDS or schematic is extracted again, and a GDS older than its layout source is refused.
+The failsafe bench with `--bus 1.32` is the unpowered case, the highest bus level allowed with VDD off. A cell with a WELL net states its island on a `*.ISLAND WELL w=... l=...` line of its schematic, and every bench adds the island's junction to the substrate as the kit's `ddnwpsub` diode, which Magic's extraction leaves out. The well dip is the largest max(VDD, Z) minus V(WELL) over the driven run from the enable on and over each power-up.
+
+`--corner` picks a corner from the locked limits, and `--schematic` simulates the CDL in place of the extracted netlist. For studies, `--temp` and `--process` change the corner's temperature or process, as in `--corner typ --process ff --temp 125`. Sign-off sets its own corner and refuses them. `--kit` runs a bench on one of the kit's standard cells, read from the kit's CDL where it lies under `$PDK_ROOT`, so that `python -m vtt.sim sg13g2_ebufn_2 --kit --bench failsafe` puts the kit's leak beside ours. A netlist older than its GDS or schematic is extracted again, and a GDS older than its layout source is refused.
 
 ## Sign-off
 
@@ -57,4 +60,5 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the template, the design review table and notes on the cells |
+| `doc/` | the template, the design review table, notes on the cells and the sizing study of `vtt_ebufnft_2` |
+| `tools/` | the install and stage scripts of `make test`, and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
