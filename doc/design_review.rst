@@ -181,8 +181,8 @@ schematic sketch.
      - The tolerant bench's power-up runs, whose dips ``test_tolerant_well_dips_against_the_divider``
        in ``tests/test_bench.py`` checks against a resistor divider with the junction in the
        deck, and ``test_schematic_meets_the_locked_row``, which holds the schematic to
-       ``tolerant_well_dip_ebufnft_2`` at typ and slow. The sizing study reads the dip
-       after each ramp and over it.
+       ``tolerant_well_dip_ebufnft_2`` at typ and slow. The tables of "Sizing of
+       vtt_ebufnft_2" give the dip after each ramp, with MP7 and without it.
    * - 15
      - The row-NWell strips at the side edges were closer to the island than NW.b1
        allows.

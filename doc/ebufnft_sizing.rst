@@ -69,8 +69,10 @@ MP6
 
 MP7
   MP7 is on exactly when MP1 is, so it holds WELL at VDD while the driver drives high, as after
-  a power-up with A high. It carries no load, so 0.30 um is enough. At 0.26 um long it leaks
-  4.1 nA less than at 0.13 um in the unpowered bench at ff 125 C, with the same dips.
+  a power-up with A high. Left out, the 100 ns power-up at ss 25 C leaves WELL 203 mV below VDD
+  after the ramp, and the dip reaches 397 mV. With MP7 the dip after the ramp is 2 mV. It
+  carries no load, so 0.30 um is enough, and at 0.26 um long it leaks 4.1 nA less than at
+  0.13 um in the unpowered bench at ff 125 C, with the same dips.
 
 The pre-driver's bodies
   The junction leakage that the pre-driver's PMOS add to WELL does not show in the totals. The

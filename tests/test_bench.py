@@ -502,6 +502,13 @@ def test_gds_older_than_its_layout_source_is_refused(tmp_path, monkeypatch):
         sim.extracted_netlist(info)
 
 
+def test_cell_without_a_layout_source_points_to_its_schematic(tmp_path, monkeypatch):
+    info, paths = stale_tree(tmp_path, monkeypatch)
+    paths["source"].unlink()
+    with pytest.raises(BenchError, match="vtt_cell is not drawn yet, so it has no extracted netlist; --schematic"):
+        sim.extracted_netlist(info)
+
+
 def test_fresh_netlist_is_taken_as_it_is(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch)
     os.utime(paths["netlist"], None)

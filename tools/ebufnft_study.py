@@ -42,6 +42,7 @@ VARIANTS = [("chosen sizes", None, None),
             ("MP2 0.50/0.13", "MP2", (0.50, 0.13)),
             ("MP2 1.00/0.13", "MP2", (1.00, 0.13)),
             ("MP7 0.30/0.13", "MP7", (0.30, 0.13)),
+            ("MP7 left out", "MP7 left out", None),
             ("MP6 0.50/0.13", "MP6", (0.50, 0.13)),
             ("MP6 1.50/0.13", "MP6", (1.50, 0.13)),
             ("pre-driver bodies on VDD", "predriver", None)]
@@ -65,13 +66,15 @@ def variant_text(text, device, size):
                     " y WELL sg13_lv_pmos", " y VDD sg13_lv_pmos")
             lines.append(line)
         changed = "\n".join(lines) + "\n"
+    elif device == "MP7 left out":
+        changed = "".join(line + "\n" for line in text.splitlines() if not line.startswith("MP7 "))
     elif device == "MP6 from pg":
         changed = text.replace("MP6 WELL VDD Z WELL", "MP6 WELL pg Z WELL")
     else:
         width, length = size
         changed = re.sub(rf"^({device} .* )w=\S+ l=\S+", rf"\g<1>w={width:.2f}u l={length:.2f}u", text, flags=re.M)
     if changed == text:
-        raise SystemExit(f"the variant {device} changes nothing in the schematic")
+        raise ValueError(f"the variant {device} changes nothing in the schematic")
     return changed
 
 
@@ -86,17 +89,33 @@ def bench_job(job):
     supply = corner.vdd if vdd is None else vdd
     outcome = sim.run_bench(CELL, bench, sim.schematic_text(text), sim.model_header(corner), supply, folder, bus,
                             island)
-    lag = bus_edge_lag(folder, supply) if bench == "tolerant" else None
-    return key, outcome.figures, outcome.dips, lag
+    lag = bus_edge_lag(folder, supply, bus) if bench == "tolerant" else None
+    settled = settled_dips(folder, supply) if bench == "tolerant" else None
+    return key, outcome.figures, outcome.dips, (lag, settled)
 
 
-def bus_edge_lag(folder, vdd):
-    """The well dip while the bus source still holds the bus, in mV."""
-    plot = sim.read_raw(Path(folder) / "tran.raw")
-    release = sim.tolerant_stimulus(vdd, 1.44).points["connect"][1][0]
-    kept = [index for index, moment in enumerate(plot["time"]) if moment <= release]
+def bus_edge_lag(folder, vdd, bus):
+    release = sim.tolerant_stimulus(vdd, bus).points["connect"][1][0]
+    return held_dip(sim.read_raw(Path(folder) / "tran.raw"), release)
+
+
+def settled_dips(folder, vdd):
+    """The well dip of each power-up from the end of its ramp on, in mV."""
+    found = []
+    for ramp in sim.POWERUP_RAMPS:
+        end = sim.powerup_stimulus(vdd, ramp).points["vdd"][-1][0]
+        plot = sim.read_raw(sim.further_folder(folder, sim.powerup_label(ramp)) / "tran.raw")
+        found.append(sim.well_dip(plot, list(sim.BENCH_NETS), end))
+    return found
+
+
+def held_dip(plot, release):
+    """The well dip up to the release, while the bus source still holds the bus, in mV."""
+    kept = [index for index, moment in enumerate(sim.vector(plot, "time", "transient")) if moment <= release]
     held = {name: [values[index] for index in kept] for name, values in plot.items()}
-    return sim.well_dip(held, ["A", "TE_B", "Z", "VDD", "VSS"])
+    if not kept:
+        raise ValueError(f"the transient has no point before the release at {release:.4g} s")
+    return sim.well_dip(held, list(sim.BENCH_NETS))
 
 
 def drive_job(job):
@@ -268,7 +287,7 @@ def main(argv=None):
                    RUNS / "drive" / label) for label, name, source in drives]
     with ProcessPoolExecutor(max(1, args.jobs)) as pool:
         drive_results = pool.map(drive_job, drive_jobs)
-        results = {key: (figures, dips, lag) for key, figures, dips, lag in pool.map(bench_job, jobs)}
+        results = {key: (figures, dips, extra) for key, figures, dips, extra in pool.map(bench_job, jobs)}
         drive_rows = dict(drive_results)
     runs = plot_runs(text, typ, RUNS / "plots")
 
@@ -282,14 +301,15 @@ def main(argv=None):
                   f"column.", ""]
         names = FIGURES[bench]
         header = ["Options"] + [name for name in names] + (["well dip, each run, mV"] if bench == "tolerant" else []) \
-            + (["bus-edge lag, mV"] if bench == "tolerant" else []) + ["Locked rows"]
+            + (["bus-edge lag, mV", "dip after the ramps, mV"] if bench == "tolerant" else []) + ["Locked rows"]
         rows = []
         for label, name, process, temp, condition_options in CONDITIONS:
-            figures, dips, lag = results[(prefix, label)]
+            figures, dips, (lag, settled) = results[(prefix, label)]
             row = [f"``{condition_options}``"] + [number(figures[figure]) for figure in names]
             if bench == "tolerant":
                 row.append(", ".join(f"{phase} {value:.0f}" for phase, value in dips.items()))
                 row.append(f"{lag:.0f}")
+                row.append(", ".join(f"{value:.1f}" for value in settled))
             row.append(verdict(judged_rows(prefix, corner_of(name, process, temp), temp), figures))
             rows.append(row)
         lines += list_table(header, rows)
@@ -299,19 +319,20 @@ def main(argv=None):
               "Each variant changes one device of the chosen schematic. The tolerant figures are the worst "
               "well dip over all runs of the tolerant bench and the bus-edge lag, at ss 25 C and at ss 125 C "
               "(``--corner slow``). The leak is the unpowered bench at ff 125 C. The last columns are the "
-              "well dip with MP6 gated from pg, at ``--corner typ`` and ``--corner slow``.", ""]
+              "well dip with MP6 gated from pg, at ``--corner typ`` and ``--corner slow``. The dip after the ramp "
+              "is that of the 100 ns power-up at ss 25 C, from the end of the ramp on.", ""]
     rows = []
     for label, device, _ in VARIANTS:
         cold = results[("variant", label, "tolerant", "ss", 25)]
         hot = results[("variant", label, "tolerant", "ss", 125)]
         leak = results[("variant", label, "unpowered", "ff", 125)]
-        row = [label, f"{cold[0]['well_dip_mv']:.0f}", f"{cold[2]:.0f}", f"{hot[0]['well_dip_mv']:.0f}",
-               f"{hot[2]:.0f}", f"{leak[0]['ivdd_na']:.1f}"]
+        row = [label, f"{cold[0]['well_dip_mv']:.0f}", f"{cold[2][1][0]:.0f}", f"{cold[2][0]:.0f}",
+               f"{hot[0]['well_dip_mv']:.0f}", f"{hot[2][0]:.0f}", f"{leak[0]['ivdd_na']:.1f}"]
         for name in ("typ", "slow"):
             found = results.get(("pg", label, name))
             row.append(f"{found[0]['well_dip_mv']:.0f}" if found else "")
         rows.append(row)
-    lines += list_table(["Variant", "dip ss 25 C, mV", "lag ss 25 C, mV", "dip ss 125 C, mV", "lag ss 125 C, mV",
+    lines += list_table(["Variant", "dip ss 25 C, mV", "dip after the ramp, ss 25 C, mV", "lag ss 25 C, mV", "dip ss 125 C, mV", "lag ss 125 C, mV",
                          "unpowered ivdd ff 125 C, nA", "dip, MP6 from pg, typ", "dip, MP6 from pg, slow"], rows)
 
     title = "Drive against the kit"

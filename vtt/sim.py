@@ -264,6 +264,9 @@ def stale(target, sources):
 def extracted_netlist(info):
     gds = ROOT / "build" / "gds" / f"{info.name}.gds"
     netlist = ROOT / "build" / "extracted" / f"{info.name}.spice"
+    if not info.source.is_file():
+        raise BenchError(f"{info.name} is not drawn yet, so it has no extracted netlist; "
+                         f"--schematic simulates its CDL")
     if not gds.is_file():
         raise BenchError(f"{info.name} has no layout yet: run make cells CELLS={info.short}")
     if stale(gds, [info.source]):
@@ -636,10 +639,19 @@ def run_bus(bench, cell, netlist, header, vdd, bus, folder, stimulus, released, 
     tran = read_raw(Path(folder) / "tran.raw")
     runs = []
     for label, other, step, dip in others:
-        run_folder = Path(folder) / re.sub(r"\W+", "_", label)
+        run_folder = further_folder(folder, label)
         run_ngspice(bus_deck(bench, cell, ports, header, netlist, other, True, step), run_folder)
         runs.append((label, read_raw(run_folder / "tran.raw"), other.now, other.marks[dip] if dip else None))
     return bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now, runs)
+
+
+def further_folder(folder, label):
+    return Path(folder) / re.sub(r"\W+", "_", label)
+
+
+def powerup_label(ramp):
+    length = f"{ramp * 1e6:g} us" if ramp >= 1e-6 else f"{ramp * 1e9:g} ns"
+    return f"power-up {length}"
 
 
 def run_failsafe(cell, netlist, header, vdd, bus, folder, island=None):
@@ -650,8 +662,7 @@ def run_failsafe(cell, netlist, header, vdd, bus, folder, island=None):
 def run_tolerant(cell, netlist, header, vdd, bus, folder, island=None):
     others = [("driven edges", tolerant_stimulus(vdd, bus, DRIVE_PHASES), STEP, "enable")]
     for ramp in POWERUP_RAMPS:
-        length = f"{ramp * 1e6:g} us" if ramp >= 1e-6 else f"{ramp * 1e9:g} ns"
-        others.append((f"power-up {length}", powerup_stimulus(vdd, ramp), ramp / POWERUP_STEPS, "start"))
+        others.append((powerup_label(ramp), powerup_stimulus(vdd, ramp), ramp / POWERUP_STEPS, "start"))
     return run_bus("tolerant", cell, netlist, header, vdd, bus, folder, tolerant_stimulus(vdd, bus), True, island,
                    others)
 
