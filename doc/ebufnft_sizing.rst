@@ -27,10 +27,11 @@ and no forward-biased junction, and MP3 stays off. The devices and their sizes a
 under "Devices" below, generated from the schematic.
 
 The pre-driver's PMOS share the island, with their bodies on WELL. The island has to keep
-1.80 um from every other NWell (NW.b1), including the tied row-NWell strips at both side edges,
-and a pre-driver with its own NWell would need that clearance a third time. With the strips at
+1.80 um from every other NWell (NW.b1), including the tied row-NWell strips at both side edges.
+PMOS with their bodies on VDD would have to sit in a widened strip or in an NWell of their own
+that keeps the same clearance, and either makes the cell wider. With the strips at
 0.78 um and the clearances, an island 2.52 um wide is the widest that keeps the cell at 16 sites,
-the area goal of 51.61 um2. The schematic states that island, 2.52 by 4.92 um, on its
+the width of its area goal. The schematic states that island, 2.52 by 4.92 um, on its
 ``*.ISLAND`` line, and every bench adds its junction to the substrate as the kit's ``ddnwpsub``
 diode. The island's height is the template's, from 0.90 to 5.82 um.
 

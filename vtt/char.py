@@ -559,27 +559,25 @@ def write_liberty(models, corner, command):
     w.line(f"voltage_map (VDD, {liberty.number(corner.vdd)});")
     w.line("voltage_map (VSS, 0);")
 
-    w.open("lu_table_template", DELAY_TEMPLATE)
-    w.attribute("variable_1", "input_net_transition")
-    w.attribute("variable_2", "total_output_net_capacitance")
-    w.line(f"index_1 ({liberty.quoted_list(SLEWS)});")
-    w.line(f"index_2 ({liberty.quoted_list(LOADS)});")
-    w.close()
-    w.open("power_lut_template", HIDDEN_TEMPLATE)
-    w.attribute("variable_1", "input_transition_time")
-    w.line(f"index_1 ({liberty.quoted_list(SLEWS)});")
-    w.close()
-    w.open("power_lut_template", ENERGY_TEMPLATE)
-    w.attribute("variable_1", "input_transition_time")
-    w.attribute("variable_2", "total_output_net_capacitance")
-    w.line(f"index_1 ({liberty.quoted_list(SLEWS)});")
-    w.line(f"index_2 ({liberty.quoted_list(LOADS)});")
-    w.close()
+    table_template(w, "lu_table_template", DELAY_TEMPLATE, ("input_net_transition", SLEWS),
+                   ("total_output_net_capacitance", LOADS))
+    table_template(w, "power_lut_template", HIDDEN_TEMPLATE, ("input_transition_time", SLEWS))
+    table_template(w, "power_lut_template", ENERGY_TEMPLATE, ("input_transition_time", SLEWS),
+                   ("total_output_net_capacitance", LOADS))
 
     for model in models:
         write_cell(w, model)
     w.close()
     return w.text()
+
+
+def table_template(w, kind, name, *axes):
+    w.open(kind, name)
+    for number, (variable, _) in enumerate(axes, 1):
+        w.attribute(f"variable_{number}", variable)
+    for number, (_, index) in enumerate(axes, 1):
+        w.line(f"index_{number} ({liberty.quoted_list(index)});")
+    w.close()
 
 
 def write_cell(w, model):
