@@ -69,6 +69,12 @@ def test_held_dip_refuses_an_empty_window_and_a_missing_vector():
         study.held_dip(broken, 2e-9)
 
 
+def test_dip_after_the_ramp_starts_where_vdd_arrives():
+    for ramp in sim.POWERUP_RAMPS:
+        assert study.ramp_end(1.08, ramp) == approx(ramp)
+        assert study.ramp_end(1.08, ramp) < sim.powerup_stimulus(1.08, ramp).now
+
+
 # variants
 
 def test_variants_change_the_named_device_only():
