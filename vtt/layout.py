@@ -34,6 +34,11 @@ CONTACTED = CONTACT_GATE_SPACE * 2 + CONTACT
 STRIP_END = CONTACT_GATE_SPACE + CONTACT + ACTIVE_ENCLOSURE
 MIN_AREA = {"Metal1": METAL1_MIN_AREA, "Metal2": METAL2_MIN_AREA}
 
+# Half a contact, half the poly landing around one, and the closest pitch of Metal1 wires
+HALF_CONTACT = CONTACT / 2
+POLY_PAD = HALF_CONTACT + POLY_ENCLOSURE
+METAL1_PITCH = METAL1_WIDTH + METAL1_SPACE
+
 
 class LayoutError(RuntimeError):
     pass
