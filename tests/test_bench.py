@@ -11,8 +11,8 @@ import pytest
 from pytest import approx
 
 from conftest import CASES, ROOT, needs
-from vtt import library, sim
-from vtt.sim import BenchError, Device, Island
+from vtt import BenchError, library, ngspice, sim, spice
+from vtt.spice import Device, Island
 
 PAIR = (CASES / "bus_pair.spice").read_text()
 WELL_PAIR = (CASES / "bus_well.spice").read_text()
@@ -24,7 +24,7 @@ ISLAND = Island("WELL", 2.52, 4.92)
 @pytest.fixture(scope="module")
 def typ():
     needs("ngspice")
-    return sim.model_header(sim.corners()["typ"])
+    return ngspice.model_header(ngspice.corners()["typ"])
 
 
 def figures_of(*args, **options):
@@ -59,7 +59,7 @@ def test_tolerant_stress_of_the_pair(typ, tmp_path):
     assert outcome.figures["vstress_peak_v"] == approx(1.44, abs=1e-3)
 
     # once released, Z runs down through the divider while the source stays at 1.44 V
-    tran = sim.read_raw(tmp_path / "tran.raw")
+    tran = ngspice.read_raw(tmp_path / "tran.raw")
     assert tran["v(z)"][-1] == approx(0, abs=1e-3)
     assert tran["v(bus)"][-1] == approx(1.44)
 
@@ -85,7 +85,7 @@ def test_well_margin_against_the_divider(typ, tmp_path):
 
 def test_tolerant_well_dips_against_the_divider(typ, tmp_path):
     outcome = sim.run_bench("vtt_pair", "tolerant", WELL_DIVIDER, typ, 1.2, tmp_path,
-                            island=sim.stated_island(WELL_DIVIDER))
+                            island=spice.stated_island(WELL_DIVIDER))
 
     # WELL at 0.9 V under Z held at 1.44 V by the load
     assert outcome.dips["driven edges"] == approx(540, abs=0.01)
@@ -99,7 +99,7 @@ def test_tolerant_well_dips_against_the_divider(typ, tmp_path):
     junction = "Xisland WELL VSS ddnwpsub w=2.52u l=4.92u"
     for run in ("", "driven_edges", "power_up_100_ns", "power_up_10_us"):
         deck = (tmp_path / run / "bench.sp").read_text()
-        assert junction in sim.subckt_lines(deck, "vtt_pair")[1]
+        assert junction in spice.subckt_lines(deck, "vtt_pair")[1]
         assert re.search(r"^\.lib \S+/cornerDIO\.lib dio_tt$", deck, re.MULTILINE)
 
 
@@ -288,18 +288,18 @@ def test_driven_edges_start_from_the_settled_bus():
 # the island junction
 
 def test_island_as_the_schematic_states_it():
-    assert sim.stated_island(WELL_DIVIDER) == ISLAND
-    assert sim.stated_island(WELL_DIVIDER.replace("*.ISLAND WELL", "*.island well")) == Island("well", 2.52, 4.92)
-    assert sim.stated_island(PAIR) is None
+    assert spice.stated_island(WELL_DIVIDER) == ISLAND
+    assert spice.stated_island(WELL_DIVIDER.replace("*.ISLAND WELL", "*.island well")) == Island("well", 2.52, 4.92)
+    assert spice.stated_island(PAIR) is None
 
 
 def test_island_sizes_around_zero():
     stated = "*.ISLAND WELL w=2.52u l=4.92u"
-    assert sim.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=0.001u l=4.92u")).width == 0.001
-    assert sim.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=2.52u l=0.001u")).length == 0.001
+    assert spice.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=0.001u l=4.92u")).width == 0.001
+    assert spice.stated_island(WELL_DIVIDER.replace(stated, "*.ISLAND WELL w=2.52u l=0.001u")).length == 0.001
     for size in ("w=0u l=4.92u", "w=2.52u l=0.0u", "w=-2.52u l=4.92u"):
         with pytest.raises(BenchError, match=re.escape(f"cannot read '*.ISLAND WELL {size}'")):
-            sim.stated_island(WELL_DIVIDER.replace(stated, f"*.ISLAND WELL {size}"))
+            spice.stated_island(WELL_DIVIDER.replace(stated, f"*.ISLAND WELL {size}"))
 
 
 def test_garbled_or_doubled_island_is_refused():
@@ -307,15 +307,15 @@ def test_garbled_or_doubled_island_is_refused():
     for garbled in ("*.ISLAND WELL w=2.52 l=4.92u", "*.ISLAND w=2.52u l=4.92u", "*.ISLAND WELL",
                     "*.ISLAND WELL w=2..52u l=4.92u", "*.ISLAND WELL w=.u l=4.92u"):
         with pytest.raises(BenchError, match=re.escape(f"cannot read '{garbled}', which should read like")):
-            sim.stated_island(WELL_DIVIDER.replace(stated, garbled))
+            spice.stated_island(WELL_DIVIDER.replace(stated, garbled))
     with pytest.raises(BenchError, match="states its island twice"):
-        sim.stated_island(WELL_DIVIDER + "*.ISLAND WELL w=1.26u l=4.92u\n")
+        spice.stated_island(WELL_DIVIDER + "*.ISLAND WELL w=1.26u l=4.92u\n")
 
 
 def test_island_junction_goes_into_the_named_cell():
-    netlist = sim.with_island((CASES / "bus_well_two.spice").read_text(), "vtt_pair", ISLAND)
-    _, body = sim.subckt_lines(netlist, "vtt_pair")
-    _, half = sim.subckt_lines(netlist, "vtt_pair_half")
+    netlist = spice.with_island((CASES / "bus_well_two.spice").read_text(), "vtt_pair", ISLAND)
+    _, body = spice.subckt_lines(netlist, "vtt_pair")
+    _, half = spice.subckt_lines(netlist, "vtt_pair_half")
     assert body[-1] == "Xisland WELL VSS ddnwpsub w=2.52u l=4.92u"
     assert not any("ddnwpsub" in line for line in half)
 
@@ -326,7 +326,7 @@ def test_island_junction_is_refused_without_its_nets_or_cell():
              "holds no complete .subckt vtt_quad": (WELL_DIVIDER, "vtt_quad", ISLAND)}
     for message, (netlist, name, island) in cases.items():
         with pytest.raises(BenchError, match=message):
-            sim.with_island(netlist, name, island)
+            spice.with_island(netlist, name, island)
 
 
 def test_well_without_an_island_is_refused(tmp_path):
@@ -336,9 +336,9 @@ def test_well_without_an_island_is_refused(tmp_path):
 
 
 def test_models_include_the_diodes_of_the_corner():
-    table = sim.corners()
+    table = ngspice.corners()
     for corner, section in (("typ", "dio_tt"), ("slow", "dio_ss")):
-        lines = [line.split() for line in sim.model_header(table[corner]).splitlines() if "cornerDIO" in line]
+        lines = [line.split() for line in ngspice.model_header(table[corner]).splitlines() if "cornerDIO" in line]
         assert [(words[0], words[2]) for words in lines] == [(".lib", section)]
         assert re.search(rf"^\.LIB {section}\s*$", Path(lines[0][1]).read_text(), re.MULTILINE)
 
@@ -366,9 +366,9 @@ def test_short_transient_is_an_error():
 
 def test_truncated_or_absent_raw_file_is_an_error(tmp_path):
     with pytest.raises(BenchError, match="3 numbers for 1 points of 3 vectors"):
-        sim.read_raw(CASES / "bus_truncated_raw.txt")
+        ngspice.read_raw(CASES / "bus_truncated_raw.txt")
     with pytest.raises(BenchError, match="ngspice wrote no dc.raw"):
-        sim.read_raw(tmp_path / "dc.raw")
+        ngspice.read_raw(tmp_path / "dc.raw")
 
 
 def test_garbled_netlists_are_refused(typ, tmp_path):
@@ -425,8 +425,8 @@ def test_command_line_refuses_missing_garbled_and_unknown_inputs(tmp_path):
 # the conventional drivers leak into a dead VDD
 
 def test_kit_ebufn_2_leaks_into_vdd(typ, tmp_path):
-    cdl = sim.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
-    netlist = sim.schematic_text(sim.subckt_text(cdl, "sg13g2_ebufn_2"))
+    cdl = ngspice.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+    netlist = spice.schematic_text(spice.subckt_text(cdl, "sg13g2_ebufn_2"))
     figures = figures_of("sg13g2_ebufn_2", "failsafe", netlist, typ, 0.0, tmp_path)
 
     # about 29 mA at tt 25 C, as the architecture quotes
@@ -445,7 +445,7 @@ def test_command_line_runs_a_kit_cell(typ):
 
 
 def test_our_ebufn_2_schematic_leaks_into_vdd(typ, tmp_path):
-    netlist = sim.schematic_netlist(library.cell("ebufn_2").schematic)
+    netlist = spice.schematic_netlist(library.cell("ebufn_2").schematic)
     figures = figures_of("vtt_ebufn_2", "failsafe", netlist, typ, 0.0, tmp_path)
     assert figures["ivdd_na"] >= 1e6
 
@@ -468,23 +468,23 @@ def stale_tree(tmp_path, monkeypatch, signoff=None):
     if signoff:
         (tools / "signoff").symlink_to(CASES / signoff)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin{os.pathsep}/bin")
-    monkeypatch.setattr(sim, "ROOT", tmp_path)
-    monkeypatch.setattr(sim, "CONFIG", tmp_path / "signoff" / "vtt.toml")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(spice, "CONFIG", tmp_path / "signoff" / "vtt.toml")
     info = SimpleNamespace(name="vtt_cell", short="cell", source=paths["source"], schematic=paths["schematic"])
     return info, paths
 
 
 def test_netlist_older_than_its_gds_is_extracted_again(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch, "signoff_extract.sh")
-    assert sim.extracted_netlist(info) == paths["netlist"]
-    assert (tmp_path / "extract.args").read_text().split() == ["extract", str(sim.CONFIG), "vtt_cell"]
+    assert spice.extracted_netlist(info) == paths["netlist"]
+    assert (tmp_path / "extract.args").read_text().split() == ["extract", str(spice.CONFIG), "vtt_cell"]
     assert paths["netlist"].read_text().startswith("* vtt_cell, extracted again")
 
 
 def test_netlist_older_than_its_gds_is_refused_when_extraction_fails(tmp_path, monkeypatch):
     info, _ = stale_tree(tmp_path, monkeypatch, "signoff_broken.sh")
     with pytest.raises(BenchError, match="signoff extract failed for vtt_cell:\nmagic: no such cell"):
-        sim.extracted_netlist(info)
+        spice.extracted_netlist(info)
 
 
 def test_netlist_older_than_its_schematic_is_refused_without_signoff(tmp_path, monkeypatch):
@@ -492,31 +492,31 @@ def test_netlist_older_than_its_schematic_is_refused_without_signoff(tmp_path, m
     os.utime(paths["gds"], (time.time() - 250, time.time() - 250))
     os.utime(paths["schematic"], None)
     with pytest.raises(BenchError, match="signoff is not on PATH, so the stale netlist cannot be extracted"):
-        sim.extracted_netlist(info)
+        spice.extracted_netlist(info)
 
 
 def test_gds_older_than_its_layout_source_is_refused(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch)
     os.utime(paths["source"], None)
     with pytest.raises(BenchError, match="build/gds/vtt_cell.gds is older than cells/vtt_cell.py"):
-        sim.extracted_netlist(info)
+        spice.extracted_netlist(info)
 
 
 def test_cell_without_a_layout_source_points_to_its_schematic(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch)
     paths["source"].unlink()
     with pytest.raises(BenchError, match="vtt_cell is not drawn yet, so it has no extracted netlist; --schematic"):
-        sim.extracted_netlist(info)
+        spice.extracted_netlist(info)
 
 
 def test_fresh_netlist_is_taken_as_it_is(tmp_path, monkeypatch):
     info, paths = stale_tree(tmp_path, monkeypatch)
     os.utime(paths["netlist"], None)
-    assert sim.extracted_netlist(info) == paths["netlist"]
+    assert spice.extracted_netlist(info) == paths["netlist"]
 
 
 def test_library_cell_without_its_ends_is_refused():
     library_text = ".subckt sg13g2_a A Y\nR1 A Y 1k\n.subckt sg13g2_b A Y\nR1 A Y 1k\n.ends\n"
-    assert sim.subckt_text(library_text, "sg13g2_b") == ".subckt sg13g2_b A Y\nR1 A Y 1k\n.ends\n"
+    assert spice.subckt_text(library_text, "sg13g2_b") == ".subckt sg13g2_b A Y\nR1 A Y 1k\n.ends\n"
     with pytest.raises(BenchError, match="no .ends before the next .subckt"):
-        sim.subckt_text(library_text, "sg13g2_a")
+        spice.subckt_text(library_text, "sg13g2_a")

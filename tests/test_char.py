@@ -2,7 +2,7 @@ import pytest
 from pytest import approx
 
 from conftest import CASES, ROOT, needs
-from vtt import char, liberty, library, logic, sim
+from vtt import BenchError, char, liberty, library, logic, ngspice, spice
 from vtt.char import Arc, CharError, Edge, Row
 
 INVERTER = Arc("Y", "A", (), False)
@@ -11,13 +11,13 @@ INVERTER = Arc("Y", "A", (), False)
 @pytest.fixture(scope="module")
 def typical():
     needs("ngspice")
-    corner = sim.corners()["typ"]
-    return corner, sim.model_header(corner)
+    corner = ngspice.corners()["typ"]
+    return corner, ngspice.model_header(corner)
 
 
 @pytest.fixture(scope="module")
 def inverter():
-    return sim.schematic_netlist(ROOT / "cells" / "vtt_inv_1.cdl")
+    return spice.schematic_netlist(ROOT / "cells" / "vtt_inv_1.cdl")
 
 
 # arcs of the library's functions
@@ -164,7 +164,7 @@ def test_one_grid_point_against_a_separate_deck(typical, inverter, tmp_path):
     separate.mkdir()
     (separate / "vtt_inv_1.sp").write_text(inverter)
     deck = (CASES / "char_inv_point.sp").read_text()
-    results = sim.run_ngspice(deck, separate)
+    results = ngspice.run_ngspice(deck, separate)
 
     assert char.SLEWS[2] == 0.174 and char.LOADS[2] == 0.039
     for direction in ("rise", "fall"):
@@ -181,7 +181,7 @@ def test_one_grid_point_against_a_separate_deck(typical, inverter, tmp_path):
 def test_a_garbled_netlist_fails(typical, tmp_path):
     corner, header = typical
     text = (CASES / "char_garbled.spice").read_text()
-    with pytest.raises(sim.BenchError, match="ngspice failed"):
+    with pytest.raises(BenchError, match="ngspice failed"):
         char.characterise_row("vtt_inv_1", ["A", "Y", "VDD", "VSS"], INVERTER, 0, header, text, corner.vdd,
                               tmp_path)
 
@@ -226,7 +226,7 @@ def test_a_missing_or_garbled_lef_fails(tmp_path, text):
 
 
 def test_the_index_is_the_kits():
-    path = sim.kit_path("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    path = ngspice.kit_path("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
     template = liberty.read(path).child("lu_table_template", "TIMING_DELAY_7x7ds1")
     assert liberty.numbers(template.complex["index_1"][0])[0] == list(char.SLEWS)
     assert liberty.numbers(template.complex["index_2"][0])[0] == list(char.LOADS)

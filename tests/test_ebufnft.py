@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT, needs
-from vtt import library, sim
+from vtt import library, ngspice, sim, spice
 
 LIMITS = tomllib.loads((ROOT / "signoff" / "vtt.limits.toml").read_text())
 CELL = "vtt_ebufnft_2"
@@ -29,11 +29,20 @@ def rows():
 
 def temperatures(row, corner):
     """The temperatures at which sign-off judges a row at a corner."""
-    return row.get("at", {}).get("temp", [sim.corners()[corner].temp])
+    return row.get("at", {}).get("temp", [ngspice.corners()[corner].temp])
+
+
+# Listed misses: rows whose figure the bench does not print yet, each with its pending row
+MISSES = {"failsafe_powerup_ibus_ebufnft_2": "bench:failsafe_powerup, the bench has no power-up with the bus held yet"}
 
 
 def cases():
     return [(row["name"], corner, temp) for row in rows() for corner in CORNERS for temp in temperatures(row, corner)]
+
+
+def marked_cases():
+    return [pytest.param(*case, marks=[pytest.mark.xfail(reason=MISSES[case[0]], strict=True)] if case[0] in MISSES else [])
+            for case in cases()]
 
 
 def run_command(arguments):
@@ -70,7 +79,7 @@ def judge(row, value):
 
 # locked rows on the schematic
 
-@pytest.mark.parametrize("name,corner,temp", cases())
+@pytest.mark.parametrize("name,corner,temp", marked_cases())
 def test_schematic_meets_the_locked_row(bench_runs, name, corner, temp):
     row = next(row for row in rows() if row["name"] == name)
     bench, figure = row["figure"].split(".")
@@ -103,7 +112,7 @@ def patched(tmp_path, patch):
     run = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     text = (copy / "cells" / f"{CELL}.cdl").read_text()
-    return sim.schematic_text(text), sim.stated_island(text)
+    return spice.schematic_text(text), spice.stated_island(text)
 
 
 def row_named(name):
@@ -114,8 +123,8 @@ def row_named(name):
 def test_deleting_mp6_breaks_the_well_margin(bench_runs, tmp_path, corner):
     netlist, island = patched(tmp_path, FAULTS / "well_tracking_pmos_deleted.patch")
     assert "MP6" not in netlist
-    table = sim.corners()[corner]
-    figures = sim.run_bench(CELL, "failsafe", netlist, sim.model_header(table), 0.0, tmp_path / "run",
+    table = ngspice.corners()[corner]
+    figures = sim.run_bench(CELL, "failsafe", netlist, ngspice.model_header(table), 0.0, tmp_path / "run",
                             island=island).figures
     row = row_named("failsafe_well_ebufnft_2")
     assert not judge(row, figures["well_margin_mv"]), figures["well_margin_mv"]
@@ -126,8 +135,8 @@ def test_deleting_mp6_breaks_the_well_margin(bench_runs, tmp_path, corner):
 def test_mp6_gated_from_pg_breaks_the_well_dip(bench_runs, tmp_path, corner):
     netlist, island = patched(tmp_path, FAULTS / "well_tracking_pmos_from_pg.patch")
     assert "MP6 WELL pg Z WELL" in netlist
-    table = sim.corners()[corner]
-    figures = sim.run_bench(CELL, "tolerant", netlist, sim.model_header(table), table.vdd, tmp_path / "run",
+    table = ngspice.corners()[corner]
+    figures = sim.run_bench(CELL, "tolerant", netlist, ngspice.model_header(table), table.vdd, tmp_path / "run",
                             island=island).figures
     row = row_named("tolerant_well_dip_ebufnft_2")
     assert not judge(row, figures["well_dip_mv"]), figures["well_dip_mv"]

@@ -4,7 +4,7 @@ import pytest
 from pytest import approx
 
 from conftest import ROOT
-from vtt import sim
+from vtt import BenchError, ngspice, sim
 
 SPEC = importlib.util.spec_from_file_location("ebufnft_study", ROOT / "tools" / "ebufnft_study.py")
 study = importlib.util.module_from_spec(SPEC)
@@ -18,7 +18,7 @@ def names(rows):
 # rows that sign-off judges
 
 def test_judged_rows_follow_the_corner_and_its_temperatures():
-    typ, slow = sim.corners()["typ"], sim.corners()["slow"]
+    typ, slow = ngspice.corners()["typ"], ngspice.corners()["slow"]
     cold = names(study.judged_rows("failsafe_ebufnft_2", typ, 25))
     hot = names(study.judged_rows("failsafe_ebufnft_2", study.corner_of("typ", "tt", 125), 125))
     assert "failsafe_ivdd_ebufnft_2" in cold and "failsafe_ivdd_hot_ebufnft_2" not in cold
@@ -31,7 +31,7 @@ def test_judged_rows_follow_the_corner_and_its_temperatures():
 def test_points_that_sign_off_does_not_judge():
     assert study.judged_rows("failsafe_ebufnft_2", study.corner_of("slow", "ss", 25), 25) is None
     assert study.judged_rows("failsafe_ebufnft_2", study.corner_of("typ", "ff", 125), 125) is None
-    assert study.judged_rows("nokit_ebufnft_2", sim.corners()["typ"], 25) is None
+    assert study.judged_rows("nokit_ebufnft_2", ngspice.corners()["typ"], 25) is None
 
 
 def test_verdict_at_each_limit():
@@ -65,7 +65,7 @@ def test_held_dip_refuses_an_empty_window_and_a_missing_vector():
         study.held_dip(plot([1e-9], [1.44], [1.2]), 0.5e-9)
     broken = plot([1e-9], [1.44], [1.2])
     del broken["v(xdut.well)"]
-    with pytest.raises(sim.BenchError, match="hold no v\\(xdut.well\\)"):
+    with pytest.raises(BenchError, match="hold no v\\(xdut.well\\)"):
         study.held_dip(broken, 2e-9)
 
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 os.environ["PDK"] = "ihp-sg13g2"
 
-from vtt import char, library, sim  # noqa: E402
+from vtt import char, library, ngspice, sim, spice  # noqa: E402
 
 CELL = "vtt_ebufnft_2"
 OUTPUT = ROOT / "doc" / "ebufnft_sizing"
@@ -79,16 +79,16 @@ def variant_text(text, device, size):
 
 
 def corner_of(name, process, temp):
-    return replace(sim.corners()[name], process=process, temp=temp)
+    return replace(ngspice.corners()[name], process=process, temp=temp)
 
 
 def bench_job(job):
     """One bench run in its own folder. A tolerant run also gives its bus-edge lag and the dip after
     each power-up ramp."""
     key, text, bench, vdd, bus, corner, folder = job
-    island = sim.stated_island(text)
+    island = spice.stated_island(text)
     supply = corner.vdd if vdd is None else vdd
-    outcome = sim.run_bench(CELL, bench, sim.schematic_text(text), sim.model_header(corner), supply, folder, bus,
+    outcome = sim.run_bench(CELL, bench, spice.schematic_text(text), ngspice.model_header(corner), supply, folder, bus,
                             island)
     lag = bus_edge_lag(folder, supply, bus) if bench == "tolerant" else None
     settled = settled_dips(folder, supply) if bench == "tolerant" else None
@@ -97,14 +97,14 @@ def bench_job(job):
 
 def bus_edge_lag(folder, vdd, bus):
     release = sim.tolerant_stimulus(vdd, bus).points["connect"][1][0]
-    return held_dip(sim.read_raw(Path(folder) / "tran.raw"), release)
+    return held_dip(ngspice.read_raw(Path(folder) / "tran.raw"), release)
 
 
 def settled_dips(folder, vdd):
     """The well dip of each power-up from the end of its ramp on, in mV."""
     found = []
     for ramp in sim.POWERUP_RAMPS:
-        plot = sim.read_raw(sim.further_folder(folder, sim.powerup_label(ramp)) / "tran.raw")
+        plot = ngspice.read_raw(sim.further_folder(folder, sim.powerup_label(ramp)) / "tran.raw")
         found.append(sim.well_dip(plot, list(sim.BENCH_NETS), ramp_end(vdd, ramp)))
     return found
 
@@ -115,7 +115,7 @@ def ramp_end(vdd, ramp):
 
 def held_dip(plot, release):
     """The well dip up to the release, while the bus source still holds the bus, in mV."""
-    kept = [index for index, moment in enumerate(sim.vector(plot, "time", "transient")) if moment <= release]
+    kept = [index for index, moment in enumerate(ngspice.vector(plot, "time", "transient")) if moment <= release]
     held = {name: [values[index] for index in kept] for name, values in plot.items()}
     if not kept:
         raise ValueError(f"the transient has no point before the release at {release:.4g} s")
@@ -124,13 +124,13 @@ def held_dip(plot, release):
 
 def drive_job(job):
     label, name, text, corner, folder = job
-    netlist = sim.schematic_text(text)
-    island = sim.stated_island(text)
+    netlist = spice.schematic_text(text)
+    island = spice.stated_island(text)
     if island:
-        netlist = sim.with_island(netlist, name, island)
-    ports = sim.subckt_ports(netlist, name)
+        netlist = spice.with_island(netlist, name, island)
+    ports = spice.subckt_ports(netlist, name)
     arc = char.Arc("Z", "A", (("TE_B", 0),), True)
-    rows = [char.characterise_row(name, ports, arc, slew, sim.model_header(corner), netlist, corner.vdd,
+    rows = [char.characterise_row(name, ports, arc, slew, ngspice.model_header(corner), netlist, corner.vdd,
                                   Path(folder) / f"slew{slew}") for slew in (0, 3, 6)]
     return label, rows
 
@@ -144,7 +144,7 @@ def limits():
 
 def judged_rows(prefix, corner, temp):
     """The locked rows that sign-off judges for a bench at a corner and temperature."""
-    table = sim.corners()
+    table = ngspice.corners()
     if corner.process != table[corner.name].process:
         return None
     found = []
@@ -186,7 +186,7 @@ def list_table(header, rows):
 
 def device_table(text):
     rows = []
-    for line in sim.logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         if words[0][0].upper() != "M":
             continue
@@ -199,9 +199,9 @@ def device_table(text):
 
 def plot_runs(text, corner, folder):
     """The three transients of the plots, at the typical corner."""
-    netlist = sim.with_island(sim.schematic_text(text), CELL, sim.stated_island(text))
-    ports = sim.subckt_ports(netlist, CELL)
-    header = sim.model_header(corner)
+    netlist = spice.with_island(spice.schematic_text(text), CELL, spice.stated_island(text))
+    ports = spice.subckt_ports(netlist, CELL)
+    header = ngspice.model_header(corner)
     ramp = sim.Stimulus(vdd=0.0, te_b=0.0, a=0.0, bus=1.2, connect=1.0)
     ramp.hold(20e-9)
     ramp.ramp(100e-9, vdd=corner.vdd, te_b=corner.vdd)
@@ -212,8 +212,8 @@ def plot_runs(text, corner, folder):
     for name, stimulus, step in (("bus_held", ramp, 0.5e-9), ("powerup", powerup, 0.25e-9),
                                  ("enable", drive, sim.STEP)):
         where = Path(folder) / name
-        sim.run_ngspice(sim.bus_deck("study", CELL, ports, header, netlist, stimulus, True, step), where)
-        runs[name] = sim.read_raw(where / "tran.raw")
+        ngspice.run_ngspice(sim.bus_deck("study", CELL, ports, header, netlist, stimulus, True, step), where)
+        runs[name] = ngspice.read_raw(where / "tran.raw")
     return runs
 
 
@@ -269,22 +269,22 @@ def main(argv=None):
         changed = variant_text(text, device, size)
         slug = re.sub(r"\W+", "_", label)
         for prefix, bench, vdd, bus, condition in (("tolerant", "tolerant", None, 1.44, worst_cold),
-                                                   ("tolerant", "tolerant", None, 1.44, sim.corners()["slow"]),
+                                                   ("tolerant", "tolerant", None, 1.44, ngspice.corners()["slow"]),
                                                    ("unpowered", "failsafe", 0.0, 1.32, corner_of("typ", "ff", 125))):
             folder = RUNS / "variants" / f"{slug}_{prefix}_{condition.process}_{condition.temp:g}C"
             jobs.append((("variant", label, prefix, condition.process, condition.temp), changed, bench, vdd, bus,
                          condition, folder))
         if device in (None, "MP6"):
             faulty = variant_text(changed, "MP6 from pg", None)
-            for condition in (sim.corners()["typ"], sim.corners()["slow"]):
+            for condition in (ngspice.corners()["typ"], ngspice.corners()["slow"]):
                 folder = RUNS / "variants" / f"{slug}_pg_{condition.name}"
                 jobs.append((("pg", label, condition.name), faulty, "tolerant", None, 1.44, condition, folder))
-    kit = sim.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+    kit = ngspice.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
     drives = [("sg13g2_ebufn_2", "sg13g2_ebufn_2", kit),
               ("vtt_ebufn_2", "vtt_ebufn_2", library.cell("ebufn_2").schematic.read_text()),
               (CELL, CELL, text)]
-    typ = sim.corners()["typ"]
-    drive_jobs = [(label, name, sim.subckt_text(source, name) if label.startswith("sg13g2") else source, typ,
+    typ = ngspice.corners()["typ"]
+    drive_jobs = [(label, name, spice.subckt_text(source, name) if label.startswith("sg13g2") else source, typ,
                    RUNS / "drive" / label) for label, name, source in drives]
     with ProcessPoolExecutor(max(1, args.jobs)) as pool:
         drive_results = pool.map(drive_job, drive_jobs)

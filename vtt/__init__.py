@@ -7,6 +7,10 @@ KIT = "ihp-sg13g2"
 PREFIX = "vtt_"
 
 
+class BenchError(RuntimeError):
+    pass
+
+
 def full_name(name):
     return name if name.startswith(PREFIX) else PREFIX + name
 

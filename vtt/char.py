@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vtt import ROOT, liberty, library, logic, sim
+from vtt import ROOT, BenchError, liberty, library, logic, ngspice, spice
 
 # The kit's TIMING_DELAY_7x7ds1 index, in ns and pF, so that both libraries are read at the same points.
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -290,7 +290,7 @@ def hidden_deck(cell, ports, edge, header, netlist, vdd):
 def characterise_hidden(cell, ports, edge, header, netlist, vdd, folder):
     """Energy from the supply per input edge, rise then fall, at each slew, before leakage."""
     deck, times = hidden_deck(cell, ports, edge, header, netlist, vdd)
-    results = sim.run_ngspice(deck, folder)
+    results = ngspice.run_ngspice(deck, folder)
     where = f"{cell} {edge.name}"
     energies = []
     for index in range(len(SLEWS)):
@@ -390,7 +390,7 @@ def characterise_row(cell, ports, arc, slew_index, header, netlist, vdd, folder)
     pending = list(range(len(LOADS)))
     for attempt in range(RETRIES + 1):
         deck, times = row_deck(cell, ports, arc, slew_ns, header, netlist, vdd, windows, pending)
-        results = sim.run_ngspice(deck, folder / f"run{attempt}", tolerated=MEASURE_FAILED)
+        results = ngspice.run_ngspice(deck, folder / f"run{attempt}", tolerated=MEASURE_FAILED)
         unsettled = {}
         for k in pending:
             try:
@@ -409,7 +409,7 @@ def characterise_row(cell, ports, arc, slew_index, header, netlist, vdd, folder)
 
 def characterise_leakage(cell, ports, inputs, header, netlist, vdd, folder):
     deck, found = leakage_deck(cell, ports, inputs, header, netlist, vdd)
-    results = sim.run_ngspice(deck, folder)
+    results = ngspice.run_ngspice(deck, folder)
     return [(state, need(results, f"leak{k}", f"{cell} leakage")) for k, state in enumerate(found)]
 
 
@@ -443,13 +443,13 @@ def remove_leakage(row, leakage):
 
 def characterise(infos, corner, jobs, netlists=None, lef_folder=BUILD / "lef", runs=RUNS):
     """Runs every deck of the cells in one pool and returns their models."""
-    header = sim.model_header(corner)
+    header = ngspice.model_header(corner)
     plans = []
     for info in infos:
         inputs, outputs = functions(info)
-        path = (netlists or {}).get(info.name) or sim.extracted_netlist(info)
+        path = (netlists or {}).get(info.name) or spice.extracted_netlist(info)
         text = Path(path).read_text()
-        ports = sim.subckt_ports(text, info.name)
+        ports = spice.subckt_ports(text, info.name)
         for pin in [*inputs, *outputs, "VDD", "VSS"]:
             if pin not in ports:
                 raise CharError(f"{path}: {info.name} has no port {pin}")
@@ -686,7 +686,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        table = sim.corners()
+        table = ngspice.corners()
         if args.corner not in table:
             raise CharError(f"unknown corner '{args.corner}'; the corners are {', '.join(table)}")
         corner = table[args.corner]
@@ -701,7 +701,7 @@ def main(argv=None):
         output.parent.mkdir(parents=True, exist_ok=True)
         command = f"python -m vtt.char --corner {corner.name}"
         output.write_text(write_liberty(models, corner, command))
-    except (CharError, sim.BenchError, library.LibraryError, logic.LogicError, OSError) as error:
+    except (CharError, BenchError, library.LibraryError, logic.LogicError, OSError) as error:
         print(f"vtt.char: {error}", file=sys.stderr)
         return 2
     decks = sum(len(model.rows) + len(model.hidden) + 1 for model in models)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vtt import layers, magic
+from vtt import frame, layers, magic
 from vtt.template import load as load_template
 
 DBU = 0.001
@@ -94,9 +94,17 @@ class Node:
     def top(self):
         return max(c.top for c in self.contacts)
 
+    @property
+    def bbox(self):
+        """The contacts' bounding box."""
+        extent = db.DBox()
+        for c in self.contacts:
+            extent += c
+        return extent
+
 
 class Cell:
-    def __init__(self, name, sites, folder, template=None, rows=1):
+    def __init__(self, name, sites, folder, template=None, rows=1, island=False):
         self.name = name
         self.template = template or load_template()
         self.sites = sites
@@ -108,6 +116,7 @@ class Cell:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.psd_holes = []
+        self.island = island
 
     # drawing
 
@@ -128,6 +137,14 @@ class Cell:
 
     def metal2(self, x1, y1, x2, y2):
         return self.rect(layers.METAL2, x1, y1, x2, y2)
+
+    def path(self, layer, points, width):
+        """A Manhattan wire through points, each segment grown by half the width on every side."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise LayoutError(f"{self.name}: a wire from ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) is not Manhattan")
+            self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def gate_contact(self, x, y, endcaps="x"):
         """Poly pad with one contact at (x, y); returns the Metal1 pad, which stays under the minimum area.
@@ -186,71 +203,104 @@ class Cell:
 
     # strips
 
-    def strip(self, model, gates, nets, rails=("VDD", "VSS")):
+    def strip(self, model, gates, nets, rails=("VDD", "VSS"), span=None, hang=None, axis="x"):
         """Draws one run of shared diffusion and the contacts of its source and drain regions.
 
-        gates holds (left x, width) for each gate in order, and nets the net of each region before,
-        between and after them, None for a region that takes no contact. A region takes the width of
-        its neighbouring gates. PMOS strips hang from the top of their row and NMOS strips stand on
-        its bottom. Returns the regions."""
+        gates holds (start, width) or (start, width, length) for each gate in order along the strip,
+        and nets the net of each region before, between and after them, None for a region that takes
+        no contact. A region takes the width of its neighbouring gates. axis "x" runs the strip along
+        x with upright gates, axis "y" along y with level gates. span bounds the strip across its
+        axis, by default the template's row of the device, and the strip hangs from the span's high
+        side or stands on its low side, by default PMOS hanging and NMOS standing. Returns the regions."""
         if len(nets) != len(gates) + 1:
             raise LayoutError(f"{self.name}: a strip of {len(gates)} gates needs {len(gates) + 1} nets")
         pmos = model.endswith("pmos")
-        row = self.template.pmos_row if pmos else self.template.nmos_row
+        span = span or (self.template.pmos_row if pmos else self.template.nmos_row)
+        hang = pmos if hang is None else hang
+        gates = [(g[0], g[1], g[2] if len(g) > 2 else GATE_LENGTH) for g in gates]
 
-        def span(width):
-            return (row.top - width, row.top) if pmos else (row.bottom, row.bottom + width)
+        def across(width):
+            return (span.top - width, span.top) if hang else (span.bottom, span.bottom + width)
+
+        def draw(layer, u1, v1, u2, v2):
+            if axis == "x":
+                return self.rect(layer, u1, v1, u2, v2)
+            return self.rect(layer, v1, u1, v2, u2)
 
         edges = [gates[0][0] - STRIP_END]
-        for left, _ in gates:
-            edges += [left, left + GATE_LENGTH]
-        edges.append(gates[-1][0] + GATE_LENGTH + STRIP_END)
+        for start, _, length in gates:
+            edges += [start, start + length]
+        edges.append(gates[-1][0] + gates[-1][2] + STRIP_END)
         nodes = [Node(net, edges[2 * k], edges[2 * k + 1]) for k, net in enumerate(nets)]
 
-        for left, width in gates:
-            self.rect(layers.ACTIV, left, span(width)[0], left + GATE_LENGTH, span(width)[1])
+        for start, width, length in gates:
+            draw(layers.ACTIV, start, across(width)[0], start + length, across(width)[1])
         for k, node in enumerate(nodes):
-            widths = [w for _, w in gates[max(0, k - 1):k + 1]]
+            widths = [w for _, w, _ in gates[max(0, k - 1):k + 1]]
             # The step keeps the wider gate's full drain extension (Act.c).
             step = node.middle
             if widths[0] > widths[-1]:
                 step = node.left + ACTIVE_EXTENSION
             elif widths[0] < widths[-1]:
                 step = node.right - ACTIVE_EXTENSION
-            low, high = span(widths[0])
-            self.rect(layers.ACTIV, node.left, low, step, high)
-            low, high = span(widths[-1])
-            self.rect(layers.ACTIV, step, low, node.right, high)
+            low, high = across(widths[0])
+            draw(layers.ACTIV, node.left, low, step, high)
+            low, high = across(widths[-1])
+            draw(layers.ACTIV, step, low, node.right, high)
             if node.net is None:
                 continue
             if k == 0:
-                x = node.right - CONTACT_GATE_SPACE - CONTACT / 2
+                u = node.right - CONTACT_GATE_SPACE - CONTACT / 2
             elif k == len(nodes) - 1:
-                x = node.left + CONTACT_GATE_SPACE + CONTACT / 2
+                u = node.left + CONTACT_GATE_SPACE + CONTACT / 2
             else:
-                x = node.middle
-            self._contacts(node, x, span(min(widths)), node.net in rails, pmos)
+                u = node.middle
+            self._contacts(node, u, across(min(widths)), node.net in rails, hang, axis)
         return nodes
 
-    def _contacts(self, node, x, span, rail, pmos):
-        """A column of contacts at x, packed towards the row's rail."""
-        t = self.template
+    def _contacts(self, node, u, span, rail, hang, axis):
+        """A row of contacts across the strip at u, packed towards the side the strip hangs from or
+        stands on. On a strip along x, contacts on a net other than the rails keep clear of them."""
         bottom = span[0] + ACTIVE_ENCLOSURE
         top = span[1] - ACTIVE_ENCLOSURE
-        if not rail:
-            # A Metal1 endcap on any other net keeps the plain space from the rail.
-            clear = t.rail_half + METAL1_SPACE + METAL1_ENDCAP
-            bottom = max(bottom, clear)
-            top = min(top, t.height - clear)
+        if axis == "x" and not rail:
+            bottom, top = self._clear_of_rails(bottom, top)
+        elif axis == "y" and not rail and self._near_rail(u):
+            raise LayoutError(f"{self.name}: the contacts of {node.net} at y = {u:.3f} come too near a rail")
         pitch = CONTACT + CONTACT_SPACE
         count = int((top - bottom + CONTACT_SPACE + 1e-9) // pitch)
         if count < 1:
-            raise LayoutError(f"{self.name}: no room for a contact on {node.net} at x = {x:.3f}")
+            raise LayoutError(f"{self.name}: no room for a contact on {node.net} at {axis} = {u:.3f}")
         for k in range(count):
-            y = top - CONTACT - k * pitch if pmos else bottom + k * pitch
-            node.contacts.append(self.rect(layers.CONT, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT))
-        node.contact_x = x
+            v = top - CONTACT - k * pitch if hang else bottom + k * pitch
+            if axis == "x":
+                shape = self.rect(layers.CONT, u - CONTACT / 2, v, u + CONTACT / 2, v + CONTACT)
+            else:
+                shape = self.rect(layers.CONT, v, u - CONTACT / 2, v + CONTACT, u + CONTACT / 2)
+            node.contacts.append(shape)
+        node.contact_x = u
         return node
+
+    def _rail_clearance(self):
+        # A Metal1 endcap on any other net keeps the plain space from a rail.
+        return self.template.rail_half + METAL1_SPACE + METAL1_ENDCAP
+
+    def _near_rail(self, y):
+        clear = self._rail_clearance() + CONTACT / 2
+        return any(abs(y - k * self.template.height) < clear - 1e-9 for k in range(self.rows + 1))
+
+    def _clear_of_rails(self, bottom, top):
+        """The longest stretch of [bottom, top] that keeps clear of every rail."""
+        clear = self._rail_clearance()
+        pieces = [(bottom, top)]
+        for k in range(self.rows + 1):
+            rail = k * self.template.height
+            pieces = [piece for low, high in pieces
+                      for piece in ((low, min(high, rail - clear)), (max(low, rail + clear), high))
+                      if piece[1] > piece[0]]
+        if not pieces:
+            return bottom, bottom
+        return max(pieces, key=lambda piece: piece[1] - piece[0])
 
     # ties
 
@@ -298,30 +348,8 @@ class Cell:
         self.top.shapes(self.layout.layer(*text)).insert(label)
         return shape
 
-    # rails, wells and boundary
-
-    def _frame(self):
-        t = self.template
-        half = t.rail_half
-        for k in range(self.rows + 1):
-            y = k * t.height
-            net = "VSS" if k % 2 == 0 else "VDD"
-            self.pin(net, 0, y - half, self.width, y + half)
-        for k in range(self.rows):
-            base = k * t.height
-            if k % 2 == 0:
-                low, high = base + t.well_edge, base + t.height
-            else:
-                low, high = base, base + t.height - t.well_edge
-            self.rect(layers.NWELL, 0, low, self.width, high)
-            implant = db.Region(db.DBox(0, low, self.width, high).to_itype(DBU))
-            for hole in self.psd_holes:
-                implant -= db.Region(hole.to_itype(DBU))
-            self.top.shapes(self.layout.layer(*layers.PSD)).insert(implant)
-        self.rect(layers.PR_BOUNDARY, 0, 0, self.width, self.height)
-
     def write(self, path):
-        self._frame()
+        frame.draw(self)
         for layer in (layers.METAL1, layers.GATPOLY, layers.ACTIV, layers.PSD, layers.NWELL, layers.METAL2):
             index = self.layout.layer(*layer)
             region = db.Region(self.top.shapes(index))
@@ -369,6 +397,7 @@ def load_source(path):
 
 def build(name, source, gds, folder, template=None):
     module = load_source(source)
-    cell = Cell(name, module.SITES, folder, template, rows=getattr(module, "ROWS", 1))
+    cell = Cell(name, module.SITES, folder, template, rows=getattr(module, "ROWS", 1),
+                island=getattr(module, "ISLAND", False))
     module.draw(cell)
     return cell.write(gds)

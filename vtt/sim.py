@@ -4,30 +4,17 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from vtt import KIT, ROOT, full_name
-from vtt import library
+from vtt import ROOT, BenchError, full_name
+from vtt import library, ngspice, spice
+from vtt.island import drawn_island
 
-LIMITS = ROOT / "signoff" / "vtt.limits.toml"
-CONFIG = ROOT / "signoff" / "vtt.toml"
 RUNS = ROOT / "build" / "sim"
-TIMEOUT = 600
-RESULT = re.compile(r"^RESULT (\w+) (\S+)\s*$")
-
-# ngspice drops a bad element with only a warning and goes on, so such lines fail the run.
-FATAL = re.compile(r"\berror\b|\bignored\b|not a valid|unknown subckt|could not find|no such", re.IGNORECASE)
-
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 BENCH_NETS = {"A": "a", "TE_B": "te_b", "Z": "z", "VDD": "vdd", "VSS": "vss"}
 WELL = "well"
-ISLAND = re.compile(r"^\*\.ISLAND\b(.*)$", re.IGNORECASE)
-ISLAND_SIZE = re.compile(r"^\s+(\w+)\s+w=(\d+(?:\.\d*)?|\.\d+)u\s+l=(\d+(?:\.\d*)?|\.\d+)u\s*$", re.IGNORECASE)
 
 EDGE = 100e-12
 STEP = 10e-12
@@ -41,321 +28,6 @@ INPUT_TOGGLES = 2
 POWERUP_RAMPS = (100e-9, 10e-6)
 POWERUP_HOLD = 2e-6
 POWERUP_STEPS = 400
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: cannot read the corners: {error}") from None
-    found = {}
-    for row in data.get("corner", []):
-        found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
-    if not found:
-        raise BenchError(f"{path}: no [[corner]] is defined")
-    return found
-
-
-def kit_path(*parts):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    return Path(root, KIT, *parts)
-
-
-def model_header(corner):
-    models = kit_path("libs.tech", "ngspice", "models")
-    return "\n".join([f"* {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
-                      f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-                      f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
-                      f".temp {corner.temp:g}",
-                      f".param vdd={corner.vdd:g}", ""])
-
-
-# netlists
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def subckt_lines(text, name):
-    lines = logical_lines(text)
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            for end, inner in enumerate(lines[index + 1:], index + 1):
-                keyword = inner.split()[0].lower()
-                if keyword == ".ends":
-                    return line, lines[index + 1:end]
-                if keyword == ".subckt":
-                    break
-            raise BenchError(f"the netlist holds no complete .subckt {name}: no .ends before the next .subckt")
-    raise BenchError(f"the netlist holds no complete .subckt {name}")
-
-
-def subckt_ports(text, name):
-    header, _ = subckt_lines(text, name)
-    return [word for word in header.split()[2:] if "=" not in word and word.lower() != "params:"]
-
-
-def schematic_netlist(path):
-    """The hand-written CDL with its MOS lines turned into the kit's subcircuit calls."""
-    return schematic_text(Path(path).read_text())
-
-
-def schematic_text(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped[:1].upper() == "M":
-            lines.append("X" + stripped)
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def subckt_text(text, name):
-    """One .subckt of a library file such as the kit's CDL, with its .ends."""
-    header, body = subckt_lines(text, name)
-    return "\n".join([header, *body, ".ends"]) + "\n"
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-
-
-def positional_words(words):
-    positional = []
-    for word in words:
-        if "=" in word:
-            break
-        positional.append(word)
-    return positional
-
-
-def mos_devices(text, name):
-    _, body = subckt_lines(text, name)
-    defined = {line.split()[1].lower() for line in logical_lines(text)
-               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
-    devices = []
-    for line in body:
-        words = line.split()
-        kind = words[0][0].upper()
-        if kind not in "XM":
-            continue
-        positional = positional_words(words)
-        if len(positional) < 2:
-            raise BenchError(f"{name}: {words[0]} names no model")
-        model = positional[-1].lower()
-        nodes = positional[1:-1]
-        if model in defined:
-            raise BenchError(f"{name}: {words[0]} calls the subcircuit {positional[-1]}, "
-                             f"and the stress check reads flat netlists only")
-        if model not in MOS_MODELS:
-            if kind == "M" or model.startswith("sg13_"):
-                raise BenchError(f"{name}: {words[0]} is a {positional[-1]}, and the stress check "
-                                 f"knows only {' and '.join(MOS_MODELS)}")
-            continue
-        if len(nodes) != 4:
-            raise BenchError(f"{name}: {words[0]} has {len(nodes)} nodes where a {model} has four (d g s b)")
-        devices.append(Device(words[0], model, *nodes))
-    if not devices:
-        raise BenchError(f"{name} holds no {' or '.join(MOS_MODELS)} device, so no stress can be read")
-    return devices
-
-
-def subckt_nets(text, name):
-    _, body = subckt_lines(text, name)
-    nets = {port.lower() for port in subckt_ports(text, name)}
-    for line in body:
-        words = line.split()
-        if words[0].startswith("."):
-            continue
-        if words[0][0].upper() in "XM":
-            nets.update(node.lower() for node in positional_words(words)[1:-1])
-        else:
-            nets.update(node.lower() for node in words[1:3])
-    return nets
-
-
-# the island junction
-
-@dataclass(frozen=True)
-class Island:
-    net: str
-    width: float
-    length: float
-
-
-def stated_island(text):
-    """The WELL island that a schematic states on its *.ISLAND line, in um, or None."""
-    found = None
-    for line in text.splitlines():
-        match = ISLAND.match(line.strip())
-        if not match:
-            continue
-        size = ISLAND_SIZE.match(match.group(1))
-        if not size or float(size.group(2)) <= 0 or float(size.group(3)) <= 0:
-            raise BenchError(f"cannot read '{line.strip()}', which should read like *.ISLAND WELL w=2.52u l=4.92u")
-        if found:
-            raise BenchError("the schematic states its island twice")
-        found = Island(size.group(1), float(size.group(2)), float(size.group(3)))
-    return found
-
-
-def with_island(text, name, island):
-    """The netlist with the island's NWell-to-substrate junction inside the cell, as the kit's
-    ddnwpsub diode. Magic's extraction leaves that junction out."""
-    ports = subckt_ports(text, name)
-    substrate = [port for port in ports if port.upper() == "VSS"]
-    if not substrate:
-        raise BenchError(f"{name} has no VSS port for the island's junction")
-    if island.net.lower() not in subckt_nets(text, name):
-        raise BenchError(f"{name} has no net {island.net}, the island that it states")
-    lines = text.splitlines()
-    inside = False
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            inside = True
-        elif inside and keyword == ".ends":
-            junction = (f"Xisland {island.net} {substrate[0]} ddnwpsub "
-                        f"w={island.width:g}u l={island.length:g}u")
-            return "\n".join(lines[:index] + [junction] + lines[index:]) + "\n"
-    raise BenchError(f"the netlist holds no complete .subckt {name}")
-
-
-def stale(target, sources):
-    if not target.is_file():
-        return True
-    return any(source.is_file() and source.stat().st_mtime > target.stat().st_mtime for source in sources)
-
-
-def extracted_netlist(info):
-    gds = ROOT / "build" / "gds" / f"{info.name}.gds"
-    netlist = ROOT / "build" / "extracted" / f"{info.name}.spice"
-    if not info.source.is_file():
-        raise BenchError(f"{info.name} is not drawn yet, so it has no extracted netlist; "
-                         f"--schematic simulates its CDL")
-    if not gds.is_file():
-        raise BenchError(f"{info.name} has no layout yet: run make cells CELLS={info.short}")
-    if stale(gds, [info.source]):
-        raise BenchError(f"{gds.relative_to(ROOT)} is older than {info.source.relative_to(ROOT)}: "
-                         f"run make cells CELLS={info.short}")
-    if stale(netlist, [gds, info.schematic]):
-        if shutil.which("signoff") is None:
-            raise BenchError("signoff is not on PATH, so the stale netlist cannot be extracted again")
-        run = subprocess.run(["signoff", "extract", str(CONFIG), info.name], cwd=ROOT,
-                             capture_output=True, text=True, timeout=TIMEOUT)
-        if run.returncode != 0 or stale(netlist, [gds, info.schematic]):
-            raise BenchError(f"signoff extract failed for {info.name}:\n{run.stdout}{run.stderr}")
-    return netlist
-
-
-# ngspice
-
-def run_ngspice(deck, folder, timeout=TIMEOUT, tolerated=None):
-    """Runs a deck and returns its RESULT lines. An error line that matches tolerated does not fail
-    the run, and the result that it concerns is simply missing."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit_path("libs.tech", "ngspice", ".spiceinit")
-    if not init.is_file():
-        raise BenchError(f"the kit's .spiceinit is missing: {init}")
-    # ngspice built with OpenMP runs two threads unless num_threads says otherwise, whatever
-    # OMP_NUM_THREADS holds.
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    for old in folder.glob("*.raw"):
-        old.unlink()
-    (folder / "bench.sp").write_text(deck)
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env, capture_output=True,
-                             text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish within {timeout} s in {folder}") from None
-    log = run.stdout + run.stderr
-    (folder / "bench.log").write_text(log)
-    results = {}
-    for line in log.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            results[match.group(1)] = float(match.group(2))
-    errors = [line for line in log.splitlines()
-              if FATAL.search(line) and not (tolerated and tolerated.search(line))]
-    if run.returncode != 0 or errors:
-        detail = "\n".join(errors[:5]) or log[-800:]
-        raise BenchError(f"ngspice failed (exit {run.returncode}) in {folder}:\n{detail}")
-    return results
-
-
-def read_raw(path):
-    """Vectors of an ASCII raw file, keyed by the lower-case names that ngspice writes."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"ngspice wrote no {path.name}: {error.strerror}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1].lower() for index in range(count)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path}: not an ASCII raw file") from None
-    if len(values) != points * (count + 1):
-        raise BenchError(f"{path}: {len(values)} numbers for {points} points of {count} vectors")
-    vectors = {name: [] for name in names}
-    try:
-        for point in range(points):
-            row = values[point * (count + 1) + 1:(point + 1) * (count + 1)]
-            for name, value in zip(names, row):
-                vectors[name].append(float(value))
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    return vectors
-
-
-def vector(plot, name, analysis):
-    values = plot.get(name)
-    if not values:
-        raise BenchError(f"the {analysis} results hold no {name}")
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"the {analysis} results hold a value of {name} that is not a number")
-    return values
 
 
 # stimulus
@@ -530,6 +202,7 @@ class Outcome:
     stress: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
     dips: dict = field(default_factory=dict)
+    island: object = None
 
 
 def worst(values):
@@ -554,7 +227,7 @@ def probe(net, ports):
 def voltages(plot, net, ports, analysis):
     if net in ("0", "gnd"):
         return [0.0] * len(next(iter(plot.values())))
-    return vector(plot, probe(net, ports), analysis)
+    return ngspice.vector(plot, probe(net, ports), analysis)
 
 
 def device_stress(device, ports, dc, trans):
@@ -569,7 +242,7 @@ def device_stress(device, ports, dc, trans):
 
 
 def check_stop(tran, stop, label="the transient"):
-    times = vector(tran, "time", "transient")
+    times = ngspice.vector(tran, "time", "transient")
     if times[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{label} stopped at {times[-1]:.4g} s of {stop:.4g} s")
     return times
@@ -577,10 +250,10 @@ def check_stop(tran, stop, label="the transient"):
 
 def well_dip(tran, ports, start=0.0):
     """The largest max(VDD, Z) - V(WELL) from start on, in mV."""
-    times = vector(tran, "time", "transient")
+    times = ngspice.vector(tran, "time", "transient")
     vdd = voltages(tran, "VDD", ports, "transient")
     z = voltages(tran, "Z", ports, "transient")
-    well = vector(tran, probe(WELL, ports), "transient")
+    well = ngspice.vector(tran, probe(WELL, ports), "transient")
     dips = [max(v, o) - w for t, v, o, w in zip(times, vdd, z, well) if t >= start]
     if not dips:
         raise BenchError(f"the transient ends at {times[-1]:.4g} s, before the well dip's window at {start:.4g} s")
@@ -593,11 +266,11 @@ def bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stop, others=()):
     check_stop(tran, stop)
     for label, plot, end, _ in others:
         check_stop(plot, end, f"the {label} run")
-    figures = {"ivdd_na": vector(dc, "i(vvdd)", "DC")[0] * 1e9,
-               "ibus_na": -vector(dc, "i(vbus)", "DC")[0] * 1e9}
+    figures = {"ivdd_na": ngspice.vector(dc, "i(vvdd)", "DC")[0] * 1e9,
+               "ibus_na": -ngspice.vector(dc, "i(vbus)", "DC")[0] * 1e9}
     dips = {}
     if has_well:
-        figures["well_margin_mv"] = (max(vdd, bus) - vector(dc, probe(WELL, ports), "DC")[0]) * 1e3
+        figures["well_margin_mv"] = (max(vdd, bus) - ngspice.vector(dc, probe(WELL, ports), "DC")[0]) * 1e3
         dips = {label: well_dip(plot, ports, start) for label, plot, _, start in others if start is not None}
         if dips:
             figures["well_dip_mv"] = worst(dips)[1]
@@ -619,30 +292,33 @@ def rails_figures(results):
 def run_rails(cell, netlist, header, vdd, bus, folder, island=None):
     if bus is not None:
         raise BenchError("the rails bench has no bus, so --bus has no meaning for it")
-    ports = subckt_ports(netlist, cell)
-    return Outcome(rails_figures(run_ngspice(rails_deck(cell, ports, header, netlist, vdd), folder)))
+    ports = spice.subckt_ports(netlist, cell)
+    return Outcome(rails_figures(ngspice.run_ngspice(rails_deck(cell, ports, header, netlist, vdd), folder)))
 
 
 def run_bus(bench, cell, netlist, header, vdd, bus, folder, stimulus, released, island, others=()):
     """Runs the bench's main transient, then each of others, a (label, stimulus, step, dip) apiece,
     in a folder of its own with the bus switch. dip names the mark that opens its well dip's window."""
-    ports = subckt_ports(netlist, cell)
-    devices = mos_devices(netlist, cell)
-    has_well = WELL in subckt_nets(netlist, cell)
+    ports = spice.subckt_ports(netlist, cell)
+    devices = spice.mos_devices(netlist, cell)
+    has_well = WELL in spice.subckt_nets(netlist, cell)
     if has_well:
         if island is None:
             raise BenchError(f"{cell} has a WELL net but states no island size, so the bench cannot add "
                              f"its NWell-to-substrate junction")
-        netlist = with_island(netlist, cell, island)
-    run_ngspice(bus_deck(bench, cell, ports, header, netlist, stimulus, released), folder)
-    dc = read_raw(Path(folder) / "dc.raw")
-    tran = read_raw(Path(folder) / "tran.raw")
+        netlist = spice.with_island(netlist, cell, island)
+    ngspice.run_ngspice(bus_deck(bench, cell, ports, header, netlist, stimulus, released), folder)
+    dc = ngspice.read_raw(Path(folder) / "dc.raw")
+    tran = ngspice.read_raw(Path(folder) / "tran.raw")
     runs = []
     for label, other, step, dip in others:
         run_folder = further_folder(folder, label)
-        run_ngspice(bus_deck(bench, cell, ports, header, netlist, other, True, step), run_folder)
-        runs.append((label, read_raw(run_folder / "tran.raw"), other.now, other.marks[dip] if dip else None))
-    return bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now, runs)
+        ngspice.run_ngspice(bus_deck(bench, cell, ports, header, netlist, other, True, step), run_folder)
+        runs.append((label, ngspice.read_raw(run_folder / "tran.raw"), other.now, other.marks[dip] if dip else None))
+    outcome = bus_figures(devices, ports, has_well, vdd, bus, dc, tran, stimulus.now, runs)
+    if has_well:
+        outcome.island = island
+    return outcome
 
 
 def further_folder(folder, label):
@@ -697,9 +373,14 @@ def report(cell, name, corner, outcome, conditions="", out=None):
     out = out or sys.stdout
     print(f"{name} bench, {cell}, corner {corner}{conditions}", file=out)
     figures = outcome.figures
-    width = max(len(figure) for figure in figures)
-    for figure, value in figures.items():
-        print(f"  {figure:<{width}}  {value:.6g}", file=out)
+    rows = {figure: f"{value:.6g}" for figure, value in figures.items()}
+    island = outcome.island
+    if island:
+        rows[f"{island.net} island"] = (f"{island.origin}, {island.area:.6g} um2, "
+                                        f"perimeter {island.perimeter:.6g} um")
+    width = max(len(row) for row in rows)
+    for row, value in rows.items():
+        print(f"  {row:<{width}}  {value}", file=out)
     if outcome.stress:
         # Extracted devices carry Magic's numbers, so each row also names its terminals.
         labels = {}
@@ -722,6 +403,15 @@ def report(cell, name, corner, outcome, conditions="", out=None):
         print(file=out)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}", file=out)
+
+
+def bench_island(info, netlist, schematic):
+    """The island that the schematic states for --schematic, else the one drawn in the cell's GDS."""
+    if schematic:
+        return spice.stated_island(info.schematic.read_text()) if info.schematic.is_file() else None
+    if WELL not in spice.subckt_nets(netlist, info.name):
+        return None
+    return drawn_island(spice.layout_path(info.name), info.name, WELL.upper())
 
 
 def signoff_setting(name):
@@ -752,14 +442,11 @@ def main(argv=None):
             if os.environ.get("SIGNOFF_NETLIST"):
                 raise BenchError("--kit runs outside sign-off only")
             name = args.cell
-            cdl = kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
-            netlist = schematic_text(subckt_text(cdl.read_text(), name))
-            island = None
+            cdl = ngspice.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+            netlist = spice.schematic_text(spice.subckt_text(cdl.read_text(), name))
         else:
             info = library.cell(args.cell)
             name = full_name(info.name)
-            # The island is the one that the schematic states, also for an extracted netlist.
-            island = stated_island(info.schematic.read_text()) if info.schematic.is_file() else None
         if os.environ.get("SIGNOFF_NETLIST"):
             if args.temp is not None or args.process is not None:
                 raise BenchError("--temp and --process are for studies, and sign-off sets its own corner")
@@ -771,7 +458,7 @@ def main(argv=None):
             corner = signoff_setting("SIGNOFF_CORNER")
             folder = Path(signoff_setting("SIGNOFF_DIR"))
         else:
-            table = corners()
+            table = ngspice.corners()
             if args.corner not in table:
                 raise BenchError(f"unknown corner '{args.corner}'; the corners are {', '.join(table)}")
             chosen_corner = table[args.corner]
@@ -779,17 +466,18 @@ def main(argv=None):
                 chosen_corner = replace(chosen_corner, temp=args.temp)
             if args.process is not None:
                 chosen_corner = replace(chosen_corner, process=args.process)
-            header = model_header(chosen_corner)
+            header = ngspice.model_header(chosen_corner)
             if not args.kit:
-                path = info.schematic if args.schematic else extracted_netlist(info)
+                path = info.schematic if args.schematic else spice.extracted_netlist(info)
                 if not path.is_file():
                     raise BenchError(f"no netlist {path}")
-                netlist = schematic_netlist(path) if args.schematic else path.read_text()
+                netlist = spice.schematic_netlist(path) if args.schematic else path.read_text()
             corner_vdd = chosen_corner.vdd
             corner = args.corner
             if chosen_corner != table[args.corner]:
                 corner = f"{args.corner} ({chosen_corner.process}, {chosen_corner.temp:g} C)"
             folder = None
+        island = None if args.kit else bench_island(info, netlist, args.schematic)
         vdd = args.vdd if args.vdd is not None else (corner_vdd if chosen.powered else 0.0)
         bus = args.bus if args.bus is not None else chosen.bus
         if folder is None:

@@ -49,6 +49,7 @@ class Template:
     ptap_psd_inset: float
     island: Row
     island_clearance: float
+    island_strip: float
 
     @property
     def height(self):
@@ -121,7 +122,7 @@ def parse(text, source="template"):
                  "taps.max_distance", "taps.side_inset", "taps.psd_space",
                  "taps.ntap.bottom", "taps.ntap.top", "taps.ptap.bottom", "taps.ptap.top",
                  "taps.ptap_psd_inset",
-                 "island.bottom", "island.top", "island.clearance"):
+                 "island.bottom", "island.top", "island.clearance", "island.strip"):
         numbers[path] = _number(data, path)
         if path != "taps.max_distance":
             _on_grid(numbers[path], path)
@@ -164,6 +165,7 @@ def parse(text, source="template"):
         ptap_psd_inset=numbers["taps.ptap_psd_inset"],
         island=Row(numbers["island.bottom"], numbers["island.top"]),
         island_clearance=numbers["island.clearance"],
+        island_strip=numbers["island.strip"],
     )
     _check(template, source)
     return template

@@ -40,7 +40,7 @@ python -m vtt.sim ebufnft_2 --bench tolerant --vdd 1.2 --bus 1.44 --schematic
 | failsafe | VDD at 0 V (or `--vdd`), A and TE_B low, the bus on Z at 1.2 V (or `--bus`), then toggled with 100 ps edges | ivdd_na, ibus_na, vstress_dc_v, vstress_peak_v, and well_margin_mv for a cell with a WELL net |
 | tolerant | VDD at the corner's value, TE_B high, the bus at 1.44 V, toggled, then released onto 600 fF before the driver is enabled and A toggles. The release, enable and toggles run once more from the settled state, and a power-up with TE_B low and A following VDD runs with ramps of 100 ns and 10 us | the same figures, and well_dip_mv for a cell with a WELL net |
 
-The failsafe bench with `--bus 1.32` is the unpowered case, the highest bus level allowed with VDD off. A cell with a WELL net states its island on a `*.ISLAND WELL w=... l=...` line of its schematic, and every bench adds the island's junction to the substrate as the kit's `ddnwpsub` diode, which Magic's extraction leaves out. The well dip is the largest max(VDD, Z) minus V(WELL) over the driven run from the enable on and over each power-up.
+The failsafe bench with `--bus 1.32` is the unpowered case, the highest bus level allowed with VDD off. Magic's extraction leaves out the junction between a floating NWell island and the substrate, so for a cell with a WELL net every bench adds it as the kit's `ddnwpsub` diode. On the extracted netlist, and so under sign-off, the diode takes the area and perimeter of the island as drawn, which is the one NWell polygon in the cell's GDS that touches neither side edge of its prBoundary. A missing GDS, a missing prBoundary, or no such polygon or more than one stops the bench. With `--schematic` the diode is sized from the `*.ISLAND WELL w=... l=...` line of the schematic, and the bench's table names the island it used, stated or drawn, with its area and perimeter. The well dip is the largest max(VDD, Z) minus V(WELL) over the driven run from the enable on and over each power-up.
 
 `--corner` picks a corner from the locked limits, and `--schematic` simulates the CDL in place of the extracted netlist. For studies, `--temp` and `--process` change the corner's temperature or process, as in `--corner typ --process ff --temp 125`. Sign-off sets its own corner and refuses them. `--kit` runs a bench on one of the kit's standard cells, read from the kit's CDL where it lies under `$PDK_ROOT`, so that `python -m vtt.sim sg13g2_ebufn_2 --kit --bench failsafe` puts the kit's leak beside ours. A netlist older than its GDS or schematic is extracted again, and a GDS older than its layout source is refused.
 
@@ -56,7 +56,7 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `lef`, `build`), the bench runner `sim`, the characteriser `char` and the model writer `verilog` |
+| `vtt/` | generators (`magic`, `layout`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` and the model writer `verilog` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
