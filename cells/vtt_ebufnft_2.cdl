@@ -18,8 +18,11 @@ MNCA c A VSS VSS sg13_lv_nmos w=0.32u l=0.13u ng=1 m=1
 MNCT c TE_B VSS VSS sg13_lv_nmos w=0.32u l=0.13u ng=1 m=1
 * output stage
 MP1 Z b VDD WELL sg13_lv_pmos w=1.32u l=0.13u ng=2 m=1
-MN1 Z VDD mid VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MN2 mid c VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+* The pull-down is two stacks of MN1 and MN2 with their own middle nodes, as the layout draws them.
+MN1A Z VDD mid1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2A mid1 c VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1B Z VDD mid2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2B mid2 c VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 * gate path of MP1
 MN3 b VDD pg VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP3 b e pg WELL sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

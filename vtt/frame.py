@@ -6,6 +6,7 @@ from vtt import layers
 
 CONTACT = 0.16
 ACTIVE_ENCLOSURE = 0.07
+PSD_WIDTH = 0.31
 
 
 class FrameError(RuntimeError):
@@ -84,7 +85,7 @@ def island_wells(cell):
 
     # strip ties under the VDD rail
     rail = t.height
-    half = t.rail_half - ACTIVE_ENCLOSURE / 2
+    half = t.rail_half
     for strip in strip_boxes(cell):
         cell.rect(layers.NWELL, strip.left, strip.bottom, strip.right, strip.top)
         cell.rect(layers.ACTIV, strip.left + t.tap_side_inset, rail - half,
@@ -107,9 +108,17 @@ def island_tap(cell, x1, y1, x2, y2):
     start = (x1 + x2) / 2 - (count * pitch - 0.18) / 2 + CONTACT / 2
     for k in range(count):
         cell.contact(start + k * pitch, (y1 + y2) / 2)
+    # The cut opens to the island's nearer side edge, and to its top or bottom edge where the
+    # pSD left there would be narrower than pSD.a.
     grow = t.tap_psd_space
+    hole = db.DBox(x1 - grow, y1 - grow, x2 + grow, y2 + grow)
     if x1 - island.left < island.right - x2:
-        cell.psd_holes.append(db.DBox(island.left, y1 - grow, x2 + grow, y2 + grow))
+        hole.left = island.left
     else:
-        cell.psd_holes.append(db.DBox(x1 - grow, y1 - grow, island.right, y2 + grow))
+        hole.right = island.right
+    if hole.bottom - island.bottom < PSD_WIDTH:
+        hole.bottom = island.bottom
+    if island.top - hole.top < PSD_WIDTH:
+        hole.top = island.top
+    cell.psd_holes.append(hole)
     return active

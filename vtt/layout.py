@@ -203,7 +203,7 @@ class Cell:
 
     # strips
 
-    def strip(self, model, gates, nets, rails=("VDD", "VSS"), span=None, hang=None, axis="x"):
+    def strip(self, model, gates, nets, rails=("VDD", "VSS"), span=None, hang=None, axis="x", far=()):
         """Draws one run of shared diffusion and the contacts of its source and drain regions.
 
         gates holds (start, width) or (start, width, length) for each gate in order along the strip,
@@ -255,12 +255,12 @@ class Cell:
                 u = node.left + CONTACT_GATE_SPACE + CONTACT / 2
             else:
                 u = node.middle
-            self._contacts(node, u, across(min(widths)), node.net in rails, hang, axis)
+            self._contacts(node, u, across(min(widths)), node.net in rails, hang != (node.net in far), axis)
         return nodes
 
-    def _contacts(self, node, u, span, rail, hang, axis):
-        """A row of contacts across the strip at u, packed towards the side the strip hangs from or
-        stands on. On a strip along x, contacts on a net other than the rails keep clear of them."""
+    def _contacts(self, node, u, span, rail, high, axis):
+        """A row of contacts across the strip at u, packed towards the high or the low side. On a
+        strip along x, contacts on a net other than the rails keep clear of them."""
         bottom = span[0] + ACTIVE_ENCLOSURE
         top = span[1] - ACTIVE_ENCLOSURE
         if axis == "x" and not rail:
@@ -272,7 +272,7 @@ class Cell:
         if count < 1:
             raise LayoutError(f"{self.name}: no room for a contact on {node.net} at {axis} = {u:.3f}")
         for k in range(count):
-            v = top - CONTACT - k * pitch if hang else bottom + k * pitch
+            v = top - CONTACT - k * pitch if high else bottom + k * pitch
             if axis == "x":
                 shape = self.rect(layers.CONT, u - CONTACT / 2, v, u + CONTACT / 2, v + CONTACT)
             else:

@@ -1,0 +1,397 @@
+from vtt import layers
+from vtt.frame import island_box, island_tap
+from vtt.layout import (ACTIVE_SPACE, CONTACTED, GATE_ENDCAP, GATE_LENGTH, HALF_CONTACT, METAL1_ENDCAP,
+                        METAL1_WIDTH, METAL2_WIDTH, POLY_PAD, STRIP_END, VIA1, VIA1_ENCLOSURE)
+from vtt.template import Row
+
+SITES = 18
+ROWS = 2
+ISLAND = True
+
+LONG = 0.26
+UNCONTACTED = 0.18
+NW_D = 0.31
+POLY_ACTIVE = 0.07
+CONTACT_ACTIVE = 0.14
+PAD_OFFSET = CONTACT_ACTIVE + HALF_CONTACT
+M2_PITCH = 0.41
+
+
+def positions(start, lengths, gaps):
+    """Gate starts along a strip from the start of its first end region."""
+    starts = [start + STRIP_END]
+    for length, gap in zip(lengths, gaps):
+        starts.append(starts[-1] + length + gap)
+    return starts
+
+
+def via(cell, x, y, metal1="x", metal2="y"):
+    """Via1 with its landings, each overhanging along the named axis."""
+    h = VIA1 / 2
+    cell.rect(layers.VIA1, x - h, y - h, x + h, y + h)
+    for layer, axis, side in ((layers.METAL1, metal1, VIA1_ENCLOSURE), (layers.METAL2, metal2, 0.005)):
+        if axis == "x":
+            cell.rect(layer, x - h - METAL1_ENDCAP, y - h - side, x + h + METAL1_ENDCAP, y + h + side)
+        else:
+            cell.rect(layer, x - h - side, y - h - METAL1_ENDCAP, x + h + side, y + h + METAL1_ENDCAP)
+
+
+def patch(cell, x, y, width, height):
+    """Extra Metal1 around a landing, for the minimum area (M1.d)."""
+    cell.metal1(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def m1(cell, *points):
+    cell.path(layers.METAL1, points, METAL1_WIDTH)
+
+
+def m2(cell, *points):
+    cell.path(layers.METAL2, points, METAL2_WIDTH)
+
+
+def pad(cell, x, y, endcaps="y"):
+    cell.gate_contact(x, y, endcaps=endcaps)
+
+
+def column(cell, node, *reach):
+    """Metal1 over a column of contacts with endcaps along y, stretched to each y in reach."""
+    box = node.bbox
+    low = min([box.bottom - METAL1_ENDCAP, *reach])
+    high = max([box.top + METAL1_ENDCAP, *reach])
+    cell.metal1(box.left, low, box.right, high)
+
+
+def row(cell, node, *reach):
+    """Metal1 over a row of contacts with endcaps along x, stretched to each x in reach."""
+    box = node.bbox
+    low = min([box.left - METAL1_ENDCAP, *reach])
+    high = max([box.right + METAL1_ENDCAP, *reach])
+    cell.metal1(low, box.bottom, high, box.top)
+
+
+def middle(node):
+    return (node.bbox.bottom + node.bbox.top) / 2
+
+
+def centre(node):
+    return (node.bbox.left + node.bbox.right) / 2
+
+
+def draw(cell):
+    t = cell.template
+    island = island_box(cell)
+    left = island.left + NW_D
+    right = island.right - NW_D
+    low = island.bottom + NW_D
+    high = island.top - NW_D
+    rail = t.height
+    top_rail = 2 * rail
+    column_left = Row(t.island_strip + NW_D, island.left - NW_D)
+    column_right = Row(island.right + NW_D, cell.width - t.island_strip - NW_D)
+
+    # Metal2 trunks in the left gap and the right gap
+    b_x = left - 0.01
+    pg_x = b_x - M2_PITCH
+    vdd_x = pg_x - M2_PITCH
+    vss_x = vdd_x - M2_PITCH
+    z_x = 6.02
+
+    # ---- island, lower half ----
+
+    # near the rail: MP2 and MP6 in two fingers each
+    b2_top = 2.99
+    b2_width = 0.50
+    lengths = [LONG, GATE_LENGTH, GATE_LENGTH, LONG]
+    mp2a, mp6a, mp6b, mp2b = positions(right - 2 * STRIP_END - sum(lengths) - 3 * CONTACTED, lengths, [CONTACTED] * 3)
+    b2 = cell.strip("sg13_lv_pmos", [(mp2a, b2_width, LONG), (mp6a, b2_width), (mp6b, b2_width), (mp2b, b2_width, LONG)],
+                    ["VDD", "WELL", "Z", "WELL", "VDD"], span=Row(low, b2_top), hang=True)
+    b2_vdd_left, b2_well1, b2_z, b2_well2, b2_vdd_right = b2
+    b2_bottom = b2_top - b2_width
+
+    # far from the rail: the island tap, MP7 and MP1 in two fingers
+    tap = island_tap(cell, left, low, left + 0.30, low + 0.42)
+    mp7, mp1a, mp1b = positions(tap.right + ACTIVE_SPACE, [LONG, GATE_LENGTH, GATE_LENGTH], [CONTACTED] * 2)
+    b1 = cell.strip("sg13_lv_pmos", [(mp7, 0.30, LONG), (mp1a, 0.66), (mp1b, 0.66)],
+                    ["WELL", "VDD", "Z", "VDD"], span=Row(low, high), hang=False)
+    b1_well, b1_vdd1, b1_z, b1_vdd2 = b1
+
+    # ---- island, upper half ----
+
+    # near the rail: MP3, MP5 and MP4
+    t2_bottom = rail + 0.42
+    t2_width = 0.30
+    mp3, mp5, mp4 = positions(right - 2 * STRIP_END - 3 * GATE_LENGTH - 2 * CONTACTED, [GATE_LENGTH] * 3, [CONTACTED] * 2)
+    t2 = cell.strip("sg13_lv_pmos", [(mp3, t2_width), (mp5, t2_width), (mp4, t2_width)],
+                    ["pg", "b", "Z", "e"], span=Row(t2_bottom, high), hang=False)
+    t2_pg, t2_b, t2_z, t2_e = t2
+    t2_top = t2_bottom + t2_width
+
+    # far from the rail: the pre-driver
+    t1_top = 5.46
+    mpoe, mpge, mpga, mpca, mpct = positions(left, [GATE_LENGTH] * 4, [CONTACTED, CONTACTED, CONTACTED, UNCONTACTED])
+    widths = {mpoe: 0.42, mpge: 0.50, mpga: 0.50, mpca: 0.84, mpct: 0.84}
+    t1 = cell.strip("sg13_lv_pmos", [(g, w) for g, w in widths.items()],
+                    ["oe", "VDD", "pg", "VDD", None, "c"], span=Row(low, t1_top), hang=True,
+                    far=("oe", "VDD", "pg", "c"))
+    t1_oe, t1_vdd1, t1_pg, t1_vdd2, _, t1_c = t1
+
+    # ---- NMOS columns ----
+
+    # upper left: the NAND and the enable inverter
+    ul_start = rail + 0.38
+    g_mnga, g_mnge, g_mnoe = positions(ul_start, [GATE_LENGTH] * 3, [UNCONTACTED, CONTACTED])
+    ul = cell.strip("sg13_lv_nmos", [(g_mnga, 0.55), (g_mnge, 0.55), (g_mnoe, 0.32)],
+                    ["pg", None, "VSS", "oe"], span=column_left, hang=True, axis="y")
+    ul_pg, _, ul_vss, ul_oe = ul
+
+    # lower left: MN3
+    g_mn3, = positions(2.13, [GATE_LENGTH], [])
+    ll = cell.strip("sg13_lv_nmos", [(g_mn3, 0.50)], ["b", "pg"], span=column_left, hang=True, axis="y")
+    ll_b, ll_pg = ll
+
+    # upper right: MN5, then the NOR
+    g_mn5, = positions(ul_start, [GATE_LENGTH], [])
+    ur5 = cell.strip("sg13_lv_nmos", [(g_mn5, 0.30)], ["Z", "e"], span=column_right, hang=True, axis="y")
+    ur_z, ur_e = ur5
+    nor_start = ur_e.right + ACTIVE_SPACE
+    g_mnca, g_mnct = positions(nor_start, [GATE_LENGTH] * 2, [CONTACTED])
+    urc = cell.strip("sg13_lv_nmos", [(g_mnca, 0.32), (g_mnct, 0.32)], ["c", "VSS", "c"],
+                     span=column_right, hang=True, axis="y")
+    ur_c1, ur_vss, ur_c2 = urc
+
+    # lower right: the output stack, MN2 and MN1 in two halves
+    g_mn2a, g_mn1a, g_mn1b, g_mn2b = positions(t.nmos_row.bottom, [GATE_LENGTH] * 4,
+                                                [UNCONTACTED, CONTACTED, UNCONTACTED])
+    lr = cell.strip("sg13_lv_nmos", [(g, 0.74) for g in (g_mn2a, g_mn1a, g_mn1b, g_mn2b)],
+                    ["VSS", None, "Z", None, "VSS"], span=column_right, hang=False, axis="y")
+    lr_vss1, _, lr_z, _, lr_vss2 = lr
+
+    # ---- gates ----
+
+    # VDD bar under the rail for MP6 and MP5, and a pad of its own for MP4, which stands over MP2
+    bar_low = b2_top + 0.11
+    bar_high = bar_low + 0.30
+    cell.poly(mp6a, bar_low, mp5 + GATE_LENGTH, bar_high)
+    cell.contact(b2_z.contact_x, (bar_low + bar_high) / 2)
+    for start in (mp6a, mp6b):
+        cell.poly(start, b2_bottom - GATE_ENDCAP, start + GATE_LENGTH, bar_low)
+    cell.poly(mp5, bar_high, mp5 + GATE_LENGTH, t2_top + GATE_ENDCAP)
+    mp4_pad_y = rail + t.rail_half - HALF_CONTACT
+    cell.poly(mp4, mp4_pad_y, mp4 + GATE_LENGTH, t2_top + GATE_ENDCAP)
+    pad(cell, mp4 + GATE_LENGTH / 2, mp4_pad_y, endcaps="x")
+
+    # MP2, with its own pad below each finger
+    strap_y = b2_bottom - PAD_OFFSET
+    mp2a_pad = mp2a + LONG / 2
+    mp2b_pad = mp2b + LONG - 0.02
+    for start, x in ((mp2a, mp2a_pad), (mp2b, mp2b_pad)):
+        cell.poly(start, strap_y, start + LONG, b2_top + GATE_ENDCAP)
+        pad(cell, x, strap_y)
+
+    # MP7 and MP1 on b, joined by a strap below
+    b_strap = low - POLY_ACTIVE - GATE_LENGTH
+    b_pad = (b1_well.middle, low - PAD_OFFSET - 0.09)
+    cell.poly(mp7, b_strap, mp7 + LONG, low + 0.30 + GATE_ENDCAP)
+    for start in (mp1a, mp1b):
+        cell.poly(start, b_strap, start + GATE_LENGTH, low + 0.66 + GATE_ENDCAP)
+    cell.poly(b_pad[0] - POLY_PAD, b_strap, mp1b + GATE_LENGTH, b_strap + GATE_LENGTH)
+    pad(cell, *b_pad)
+
+    # MP3 on e, padded above
+    mp3_pad = (mp3 + GATE_LENGTH + 0.02, 4.375)
+    cell.poly(mp3, t2_bottom - GATE_ENDCAP, mp3 + GATE_LENGTH, mp3_pad[1])
+    pad(cell, *mp3_pad)
+
+    # pre-driver gates: MPGA and MPCA joined above on A, MPOE and MPCT padded above, MPGE padded below
+    pad_y = t1_top + PAD_OFFSET
+    a_strap = t1_top + POLY_ACTIVE
+    for start, width in widths.items():
+        bottom = t1_top - width - GATE_ENDCAP
+        cell.poly(start, bottom, start + GATE_LENGTH, t1_top + GATE_ENDCAP)
+    cell.poly(mpga, a_strap, mpca + GATE_LENGTH, a_strap + GATE_LENGTH)
+    a_pad = ((mpga + mpca + GATE_LENGTH) / 2, pad_y)
+    cell.poly(a_pad[0] - GATE_LENGTH / 2, a_strap, a_pad[0] + GATE_LENGTH / 2, pad_y)
+    pad(cell, *a_pad, endcaps="x")
+    te_left = (mpoe + GATE_LENGTH + 0.04, pad_y)
+    te_right = (mpct + GATE_LENGTH + 0.10, pad_y)
+    for start, (x, y) in ((mpoe, te_left), (mpct, te_right)):
+        cell.poly(start, t1_top, start + GATE_LENGTH, y)
+        pad(cell, x, y, endcaps="x")
+    mpge_pad = (mpge - 0.05, t1_top - 0.50 - PAD_OFFSET - 0.04)
+    cell.poly(mpge, mpge_pad[1], mpge + GATE_LENGTH, t1_top - 0.50)
+    pad(cell, *mpge_pad)
+
+    # level gates of the NMOS columns
+    def level(start, x1, x2):
+        cell.poly(x1, start, x2, start + GATE_LENGTH)
+
+    ul_pad_left = column_left.bottom + 0.12
+    ul_pad_right = island.left - 0.03
+    mnge_pad_y = g_mnge + GATE_LENGTH / 2 + 0.09
+    level(g_mnga, ul_pad_left - POLY_PAD, column_left.top + GATE_ENDCAP)
+    level(g_mnge, column_left.top - 0.55 - GATE_ENDCAP, ul_pad_right + POLY_PAD)
+    level(g_mnoe, column_left.bottom - 0.04 - POLY_PAD, column_left.top + GATE_ENDCAP)
+    pad(cell, ul_pad_left, g_mnga + GATE_LENGTH / 2, endcaps="x")
+    cell.poly(ul_pad_right - POLY_PAD, g_mnge, ul_pad_right + POLY_PAD, mnge_pad_y)
+    pad(cell, ul_pad_right, mnge_pad_y)
+    pad(cell, column_left.bottom - 0.04, g_mnoe + GATE_LENGTH / 2, endcaps="x")
+
+    # VDD gates reach the rail in poly: MN3 on the left, MN5 and MN1 on the right
+    vdd_poly_left = island.left - 0.13
+    level(g_mn3, column_left.top - 0.50 - GATE_ENDCAP, vdd_poly_left + GATE_LENGTH)
+    cell.poly(vdd_poly_left, g_mn3, vdd_poly_left + GATE_LENGTH, rail)
+    pad(cell, vdd_poly_left + GATE_LENGTH / 2, rail - 0.06)
+    vdd_poly_right = island.right - 0.18
+    for start in (g_mn1a, g_mn1b):
+        level(start, vdd_poly_right, column_right.bottom + 0.74 + GATE_ENDCAP)
+    level(g_mn5, vdd_poly_right, column_right.top + GATE_ENDCAP)
+    cell.poly(vdd_poly_right, g_mn1a, vdd_poly_right + GATE_LENGTH, g_mn5 + GATE_LENGTH)
+    pad(cell, vdd_poly_right + GATE_LENGTH / 2, rail)
+
+    # MN2 on c, joined by a strap beside the stack
+    c_strap = column_right.bottom + 0.74 + GATE_ENDCAP + 0.18
+    for start in (g_mn2a, g_mn2b):
+        level(start, column_right.bottom - GATE_ENDCAP, c_strap + GATE_LENGTH)
+    cell.poly(c_strap, g_mn2a, c_strap + GATE_LENGTH, g_mn2b + GATE_LENGTH)
+    c_pad = (c_strap + POLY_PAD, lr_z.contact_x)
+    c_x = c_pad[0]
+    pad(cell, *c_pad)
+
+    # NOR gates, padded towards the island, where the devices leave room
+    mnca_pad_x = column_right.bottom - 0.17
+    mnct_pad_x = column_right.bottom + 0.23
+    for start, x in ((g_mnca, mnca_pad_x), (g_mnct, mnct_pad_x)):
+        level(start, x - POLY_PAD, column_right.top + GATE_ENDCAP)
+        pad(cell, x, start + GATE_LENGTH / 2)
+
+    # ---- wiring ----
+
+    # VDD: the lower half's sources, and the pre-driver's over Metal2
+    for node in (b2_vdd_left, b2_vdd_right):
+        column(cell, node, rail)
+    vdd_low = 0.62
+    for node in (b1_vdd1, b1_vdd2):
+        column(cell, node, vdd_low)
+    m1(cell, (b1_vdd1.contact_x, vdd_low), (b2_vdd_right.contact_x, vdd_low))
+    via(cell, b2_vdd_right.contact_x, vdd_low, metal1="y")
+    via(cell, b2_vdd_right.contact_x, middle(b2_vdd_right))
+    m2(cell, (b2_vdd_right.contact_x, vdd_low), (b2_vdd_right.contact_x, middle(b2_vdd_right)))
+    vdd_y = middle(t1_vdd1)
+    for node in (t1_vdd1, t1_vdd2):
+        column(cell, node)
+        via(cell, node.contact_x, vdd_y, metal1="y", metal2="x")
+        patch(cell, node.contact_x, vdd_y, 0.30, 0.30)
+    m2(cell, (t1_vdd2.contact_x, vdd_y), (vdd_x, vdd_y), (vdd_x, rail))
+    via(cell, vdd_x, rail)
+
+    # WELL: the tap, MP7's drain, and the drains of MP2 and MP6 over Metal2
+    tap_x = tap.center().x
+    tap_y = tap.center().y
+    m1(cell, (tap_x - HALF_CONTACT, tap_y), (b1_well.contact_x, tap_y))
+    column(cell, b1_well, tap_y)
+    via(cell, b1_well.contact_x, middle(b1_well), metal1="y")
+    well_y = middle(b2_well1)
+    for node in (b2_well1, b2_well2):
+        column(cell, node, b2_bottom)
+        via(cell, node.contact_x, well_y, metal2="x")
+    m2(cell, (b1_well.contact_x, middle(b1_well)), (b1_well.contact_x, well_y), (b2_well2.contact_x, well_y))
+
+    # Z: drains of MP1, MP6, MP5, MP4, MN1 and MN5, and the gates of MP2
+    z_link = strap_y - 0.18
+    m1(cell, (mp2a_pad, strap_y), (mp2a_pad, z_link), (z_x, z_link))
+    m1(cell, (mp2b_pad, strap_y), (mp2b_pad, z_link))
+    column(cell, b2_z, z_link)
+    column(cell, b1_z, z_link)
+    via(cell, z_x, z_link, metal1="y")
+    m1(cell, (z_x, z_link), (z_x, lr_z.contact_x))
+    row(cell, lr_z, z_x)
+    row(cell, ur_z, z_x)
+    column(cell, t2_z)
+    via(cell, t2_z.contact_x, middle(t2_z), metal2="x")
+    cell.metal1(t2_z.bbox.left - 0.09, 3.80, t2_e.bbox.left - 0.18, 4.03)
+    via(cell, z_x, ur_z.contact_x + 0.06, metal1="y")
+    m2(cell, (t2_z.contact_x, middle(t2_z)), (z_x, middle(t2_z)), (z_x, z_link))
+
+    # b: drains of MP5, MP3 and MN3, and the gates of MP1 and MP7
+    column(cell, t2_b)
+    via(cell, t2_b.contact_x, middle(t2_b))
+    cell.metal1(t2_pg.bbox.right + 0.18, 3.80, t2_z.bbox.left - 0.09 - 0.18, 4.03)
+    band_y = rail + 0.14
+    m2(cell, (t2_b.contact_x, middle(t2_b)), (t2_b.contact_x, band_y), (b_x, band_y), (b_x, b_pad[1]))
+    via(cell, b_x, b_pad[1], metal1="x")
+    m1(cell, (b_x, b_pad[1]), (b_pad[0], b_pad[1]))
+    row(cell, ll_b, b_x)
+    via(cell, b_x, ll_b.contact_x)
+
+    # pg: the NAND's output, the sources of MP3 and MN3
+    column(cell, t1_pg, middle(t2_pg))
+    column(cell, t2_pg)
+    pg_y = 4.75
+    via(cell, t1_pg.contact_x, pg_y, metal1="y", metal2="x")
+    m2(cell, (t1_pg.contact_x, pg_y), (pg_x, pg_y), (pg_x, ll_pg.contact_x))
+    row(cell, ul_pg, pg_x)
+    via(cell, pg_x, ul_pg.contact_x)
+    row(cell, ll_pg, pg_x)
+    via(cell, pg_x, ll_pg.contact_x)
+
+    # e: drains of MP4 and MN5, the gate of MP3
+    column(cell, t2_e, mp3_pad[1])
+    m1(cell, (mp3_pad[0], mp3_pad[1]), (centre(ur_e), mp3_pad[1]), (centre(ur_e), ur_e.contact_x))
+    row(cell, ur_e)
+
+    # oe: the enable inverter's output to MPGE and MNGE
+    oe_y = mpge_pad[1]
+    column(cell, t1_oe, oe_y, middle(ul_oe))
+    row(cell, ul_oe, t1_oe.contact_x)
+    m1(cell, (ul_pad_right, mnge_pad_y), (ul_pad_right, oe_y), (mpge_pad[0], oe_y))
+
+    # c: the NOR's output to MN2, down a Metal2 trunk
+    c_y = t1_c.bbox.bottom + HALF_CONTACT
+    column(cell, t1_c)
+    m1(cell, (t1_c.contact_x, c_y), (centre(ur_c1), c_y), (centre(ur_c1), ur_c1.contact_x))
+    for node in (ur_c1, ur_c2):
+        row(cell, node, c_pad[0] + 0.15)
+        via(cell, c_pad[0], node.contact_x)
+    m2(cell, (c_pad[0], ur_c2.contact_x), c_pad)
+    via(cell, *c_pad, metal1="y")
+    patch(cell, *c_pad, 0.30, 0.30)
+
+    # VSS: the columns' sources
+    row(cell, ul_vss, vss_x)
+    via(cell, vss_x, ul_vss.contact_x)
+    m2(cell, (vss_x, ul_vss.contact_x), (vss_x, top_rail))
+    via(cell, vss_x, top_rail - 0.11)
+    ur_vss_x = cell.width - 0.60
+    row(cell, ur_vss)
+    m1(cell, (centre(ur_vss), ur_vss.contact_x), (ur_vss_x, ur_vss.contact_x), (ur_vss_x, top_rail))
+    row(cell, lr_vss1)
+    cell.metal1(lr_vss1.bbox.left, 0, lr_vss1.bbox.right, lr_vss1.bbox.top)
+    vss_riser = cell.width - 0.58
+    row(cell, lr_vss2, vss_riser)
+    m1(cell, (vss_riser, lr_vss2.contact_x), (vss_riser, 0))
+
+    # A on a pin across the top, down the left strip and beside the NOR
+    track_a = pad_y + HALF_CONTACT + 0.23 + METAL1_WIDTH / 2
+    strip_a = 0.40
+    m1(cell, a_pad, (a_pad[0], track_a))
+    cell.pin("A", strip_a - METAL1_WIDTH / 2, track_a - METAL1_WIDTH / 2, mnca_pad_x + METAL1_WIDTH / 2,
+             track_a + METAL1_WIDTH / 2)
+    m1(cell, (strip_a, track_a), (strip_a, g_mnga + GATE_LENGTH / 2), (ul_pad_left, g_mnga + GATE_LENGTH / 2))
+    m1(cell, (mnca_pad_x, track_a), (mnca_pad_x, g_mnca + GATE_LENGTH / 2))
+
+    # TE_B through the pad row, over Metal2 past the A pad
+    strip_te = 0.80
+    cell.pin("TE_B", strip_te - METAL1_WIDTH / 2, pad_y - HALF_CONTACT, te_left[0], pad_y + HALF_CONTACT)
+    m1(cell, (strip_te, pad_y), (strip_te, g_mnoe + GATE_LENGTH / 2), (column_left.bottom - 0.04, g_mnoe + GATE_LENGTH / 2))
+    mnct_y = g_mnct + GATE_LENGTH / 2
+    for x, y in (te_left, te_right):
+        via(cell, x, y, metal2="x")
+    via(cell, mnct_pad_x, mnct_y, metal1="y", metal2="x")
+    patch(cell, te_right[0], te_right[1], 0.36, 0.25)
+    patch(cell, mnct_pad_x, mnct_y, 0.25, 0.36)
+    m2(cell, te_left, te_right, (mnct_pad_x, pad_y), (mnct_pad_x, mnct_y))
+
+    # Z pin on the Metal2 trunk
+    cell.pin("Z", z_x - METAL2_WIDTH / 2, z_link, z_x + METAL2_WIDTH / 2, middle(t2_z), metal="Metal2")
+
+    return dict(b1=b1, b2=b2, t1=t1, t2=t2, ul=ul, ll=ll, ur5=ur5, urc=urc, lr=lr)
