@@ -393,5 +393,3 @@ def draw(cell):
 
     # Z pin on the Metal2 trunk
     cell.pin("Z", z_x - METAL2_WIDTH / 2, z_link, z_x + METAL2_WIDTH / 2, middle(t2_z), metal="Metal2")
-
-    return dict(b1=b1, b2=b2, t1=t1, t2=t2, ul=ul, ll=ll, ur5=ur5, urc=urc, lr=lr)

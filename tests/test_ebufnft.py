@@ -108,7 +108,9 @@ def patched(tmp_path, patch):
     needs("patch")
     copy = tmp_path / "copy"
     (copy / "cells").mkdir(parents=True)
-    shutil.copy(library.cell("ebufnft_2").schematic, copy / "cells")
+    info = library.cell("ebufnft_2")
+    for source in (info.schematic, info.source):
+        shutil.copy(source, copy / "cells")
     run = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     text = (copy / "cells" / f"{CELL}.cdl").read_text()
