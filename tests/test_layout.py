@@ -2,8 +2,9 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, needs
-from vtt import layers, layout, lef, magic
+from vtt import frame, layers, layout, lef, magic
 from vtt.layout import LayoutError
+from vtt.template import Row
 
 
 @pytest.fixture(scope="module")
@@ -134,3 +135,117 @@ def test_strip_too_narrow_for_a_contact_is_refused(folder):
     cell = layout.Cell("vtt_probe", 6, folder)
     with pytest.raises(LayoutError, match="no room for a contact on oe"):
         cell.strip("sg13_lv_nmos", [(0.52, 0.30)], ["VSS", "oe"])
+
+
+# double-height island frame
+
+def island_cell(folder, sites=18):
+    return layout.Cell("vtt_probe_island", sites, folder, rows=2, island=True)
+
+
+def merged(gds, layer):
+    ly = db.Layout()
+    ly.read(str(gds))
+    region = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*layer))).merged()
+    return sorted((p.bbox().to_dtype(ly.dbu) for p in region.each()), key=lambda b: b.left)
+
+
+def test_island_frame_keeps_nw_b1_from_both_strips(folder, tmp_path):
+    cell = island_cell(folder)
+    gds = cell.write(tmp_path / "island.gds")
+    t = cell.template
+    strip_left, island, strip_right = merged(gds, layers.NWELL)
+    assert (strip_left.left, strip_left.right) == pytest.approx((0, t.island_strip))
+    assert (strip_right.left, strip_right.right) == pytest.approx((cell.width - t.island_strip, cell.width))
+    assert island.left - strip_left.right == pytest.approx(t.island_clearance)
+    assert strip_right.left - island.right == pytest.approx(t.island_clearance)
+    assert (island.bottom, island.top) == pytest.approx((t.island.bottom, t.island.top))
+    assert (strip_left.bottom, strip_left.top) == pytest.approx((t.well_edge, 2 * t.height - t.well_edge))
+
+
+def test_island_frame_ties_each_strip_under_the_vdd_rail(folder, tmp_path):
+    cell = island_cell(folder)
+    gds = cell.write(tmp_path / "island.gds")
+    ties = [b for b in shapes(gds, layers.ACTIV)]
+    assert len(ties) == 2
+    for tie in ties:
+        assert tie.center().y == pytest.approx(cell.template.height)
+        assert tie.width() * tie.height() >= 0.122
+
+
+def test_island_needs_a_double_height_cell(folder):
+    cell = layout.Cell("vtt_probe_island", 18, folder, rows=1, island=True)
+    with pytest.raises(frame.FrameError, match="double-height"):
+        frame.island_box(cell)
+
+
+def test_island_too_narrow_is_refused(folder):
+    with pytest.raises(frame.FrameError, match="wide"):
+        frame.island_box(island_cell(folder, sites=9))
+
+
+def test_island_tap_cuts_the_psd_open_to_the_nearer_edges(folder):
+    cell = island_cell(folder)
+    island = frame.island_box(cell)
+    frame.island_tap(cell, island.left + 0.31, island.bottom + 0.31, island.left + 0.61, island.bottom + 0.73)
+    hole = cell.psd_holes[-1]
+    assert (hole.left, hole.bottom) == pytest.approx((island.left, island.bottom))
+    assert hole.right == pytest.approx(island.left + 0.61 + cell.template.tap_psd_space)
+    frame.island_tap(cell, island.right - 0.61, island.top - 1.5, island.right - 0.31, island.top - 1.08)
+    hole = cell.psd_holes[-1]
+    assert hole.right == pytest.approx(island.right)
+    assert hole.top == pytest.approx(island.top - 1.08 + cell.template.tap_psd_space)
+
+
+def test_island_tap_just_inside_nw_e_is_refused(folder):
+    cell = island_cell(folder)
+    island = frame.island_box(cell)
+    inset = cell.template.tap_side_inset
+    frame.island_tap(cell, island.left + inset, island.bottom + 1.0, island.left + inset + 0.3, island.bottom + 1.42)
+    with pytest.raises(frame.FrameError, match="NW.e"):
+        frame.island_tap(cell, island.left + inset - 0.005, island.bottom + 1.0, island.left + inset + 0.3,
+                         island.bottom + 1.42)
+
+
+# strips along y, far contacts and the middle rail
+
+def test_level_strip_puts_its_regions_along_y(folder):
+    cell = island_cell(folder)
+    span = Row(1.09, 2.27)
+    nodes = cell.strip("sg13_lv_nmos", [(0.71, 0.50)], ["VSS", "b"], span=span, hang=True, axis="y")
+    vss, b = nodes
+    assert (vss.left, vss.right, b.left, b.right) == pytest.approx((0.37, 0.71, 0.84, 1.18))
+    assert b.bbox.right == pytest.approx(span.top - layout.ACTIVE_ENCLOSURE)
+    assert b.contact_x == pytest.approx(0.84 + layout.CONTACT_GATE_SPACE + layout.CONTACT / 2)
+
+
+def test_level_strip_contact_near_a_rail_is_refused(folder):
+    cell = island_cell(folder)
+    with pytest.raises(LayoutError, match="too near a rail"):
+        cell.strip("sg13_lv_nmos", [(3.00, 0.50)], ["b", "pg"], span=Row(1.09, 2.27), axis="y")
+
+
+def test_far_contacts_pack_away_from_the_anchor(folder):
+    cell = island_cell(folder)
+    span = Row(4.0, 5.0)
+    near, = [n for n in cell.strip("sg13_lv_pmos", [(3.4, 0.84)], ["c", "VDD"], span=span)][:1]
+    far, = [n for n in cell.strip("sg13_lv_pmos", [(4.4, 0.84)], ["c", "VDD"], span=span, far=("c",))][:1]
+    assert near.bbox.top == pytest.approx(span.top - layout.ACTIVE_ENCLOSURE)
+    assert far.bbox.bottom == pytest.approx(span.top - 0.84 + layout.ACTIVE_ENCLOSURE)
+
+
+def test_contacts_keep_clear_of_the_middle_rail_from_both_sides(folder):
+    cell = island_cell(folder)
+    clear = cell.template.height - cell.template.rail_half - layout.METAL1_SPACE - layout.METAL1_ENDCAP
+    below, = cell.strip("sg13_lv_pmos", [(3.4, 0.5)], ["Z", "VDD"], span=Row(2.0, 3.0))[:1]
+    above, = cell.strip("sg13_lv_pmos", [(4.4, 0.5)], ["Z", "VDD"], span=Row(3.7, 4.5), hang=False)[:1]
+    assert below.bbox.top == pytest.approx(clear)
+    assert above.bbox.bottom == pytest.approx(2 * cell.template.height - clear)
+    with pytest.raises(LayoutError, match="no room for a contact on Z"):
+        cell.strip("sg13_lv_pmos", [(5.4, 0.5)], ["Z", "VDD"], span=Row(2.0, 3.2))
+
+
+def test_wire_that_is_not_manhattan_is_refused(folder):
+    cell = island_cell(folder)
+    with pytest.raises(LayoutError, match="not Manhattan"):
+        cell.path(layers.METAL1, [(1.0, 1.0), (2.0, 2.0)], 0.16)
