@@ -12,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells liberty verilog views study install unit signoff test clean
+.PHONY: all cells abutment liberty verilog views study install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -27,6 +27,11 @@ build/lef/vtt_site.lef: tech/template.yaml vtt/lef.py vtt/template.py
 
 build/gds/vtt_%.gds: cells/vtt_%.py $(SOURCES)
 	$(PYTHON) -m vtt.build vtt_$*
+
+# Sign-off never mirrors a double-height cell across its VSS edge, so our own arrays of the
+# failsafe driver go through the kit's deck (tool: row in signoff/pending).
+abutment:
+	$(PYTHON) tools/abutment_arrays.py
 
 # Each corner's decks run in one pool of JOBS workers, one ngspice thread each.
 liberty:
@@ -59,6 +64,7 @@ test:
 	@bash tools/stage.sh install $(MAKE) --no-print-directory install
 	@bash tools/stage.sh unit $(MAKE) --no-print-directory unit
 	@bash tools/stage.sh cells $(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)"
+	@bash tools/stage.sh abutment $(MAKE) --no-print-directory abutment
 	@bash tools/stage.sh liberty $(MAKE) --no-print-directory liberty CORNER="typ slow"
 	@bash tools/stage.sh verilog $(MAKE) --no-print-directory verilog
 	@bash tools/stage.sh pending cat signoff/pending

@@ -1,6 +1,7 @@
 .SUBCKT vtt_ebufnft_2 A TE_B Z VDD VSS
 *.PININFO A:I TE_B:I Z:O VDD:B VSS:B
-* The island's NWell is stated here for the benches' ddnwpsub junction until the layout exists.
+* The island of the sizing study, for the ddnwpsub junction of runs on this schematic. Runs on the
+* extracted netlist read the drawn island, which is 3.48 um wide.
 *.ISLAND WELL w=2.52u l=4.92u
 * The pre-driver's PMOS share the WELL island, so their bodies are on WELL.
 * enable inverter, oe = !TE_B

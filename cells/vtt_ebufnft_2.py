@@ -359,8 +359,11 @@ def draw(cell):
     # VSS: the columns' sources
     row(cell, ul_vss, vss_x)
     via(cell, vss_x, ul_vss.contact_x)
-    m2(cell, (vss_x, ul_vss.contact_x), (vss_x, top_rail))
-    via(cell, vss_x, top_rail - 0.11)
+    # The via stays half a via space inside the top edge, as a driver mirrored above puts its own
+    # via on the other side of the shared rail.
+    edge_via = top_rail - t.rail_half
+    m2(cell, (vss_x, ul_vss.contact_x), (vss_x, edge_via))
+    via(cell, vss_x, edge_via, metal2="x")
     ur_vss_x = cell.width - 0.60
     row(cell, ur_vss)
     m1(cell, (centre(ur_vss), ur_vss.contact_x), (ur_vss_x, ur_vss.contact_x), (ur_vss_x, top_rail))

@@ -26,10 +26,11 @@ First review
      - high
      - Double-height drivers (6.72 um, VSS at both edges) with the island from 0.90 to
        5.82 um, 1.80 um from the side edges. No cell's NWell passes its edges.
-     - The template's half is in place: every row cell's NWell stops at its edges, and
-       sign-off's abutment check lays rows side by side and mirrored (``make test``). The
-       array of stacked and mirrored drivers and the routed block come with the driver
-       layout and the block.
+     - ``vtt_ebufnft_2`` is drawn on ``vtt_site_2h`` with its island from 0.90 to 5.82 um
+       (``vtt.frame``), and ``tests/test_layout.py`` checks the island's clearances in the
+       frame. Sign-off's abutment check lays the driver above and below a copy of itself and
+       beside every other cell in each flip, through the kit's deck, and passes. The routed
+       block with drivers in adjacent rows comes with ``make block``.
    * - 2
      - ``[[rebuilt]]`` compared each committed view with itself, because the generators
        wrote into ``lef/``. A stale committed LEF passed.
@@ -133,7 +134,10 @@ simulated. The numbers are those of "Design review of the VTT plan".
      - Each driver carries row NWell to both side edges, tied to VDD inside it and 1.80 um
        from the island, as written in the template document. Driver, inv_1, driver and
        driver, fill_1, driver arrays join the abutment cases.
-     - Comes with the driver's layout, listed under ``cell:vtt_ebufnft_2`` and
+     - ``vtt_ebufnft_2`` carries both strips, each tied by an n-tap under the middle rail,
+       and sign-off's DRC and abutment checks pass on it. The arrays of driver, inv_1, driver
+       and driver, fill_1, driver are judged as "Well continuity around the failsafe
+       drivers" in the template document says. ``vtt_ebufnft_4`` is listed under
        ``cell:vtt_ebufnft_4``.
    * - 12
      - With VDD off and the bus at 1.44 V, MN1, MN3, MN5, MP4, MP5 and MP6 hold 1.44 V
@@ -154,8 +158,9 @@ simulated. The numbers are those of "Design review of the VTT plan".
        schematic to ``tolerant_well_dip_ebufnft_2`` at typ and slow, and
        ``test_mp6_gated_from_pg_breaks_the_well_dip`` applies
        ``tests/faults/well_tracking_pmos_from_pg.patch`` to a copy and expects the row to
-       fail at both corners. Its ``[[fault]]`` entry comes with the bench entries of the
-       drawn cell.
+       fail at both corners. Sign-off's ``[[fault]]`` entry needs pg routed to the gates of
+       MP6 in a copy of the layout, which is not drawn, and stands under
+       ``fault:well_tracking_pmos_from_pg``.
 
 Review of the changed plan
 --------------------------
@@ -188,9 +193,10 @@ schematic sketch.
        allows.
      - The island keeps 1.80 um from every other NWell, strips included, so it starts at
        least 2.58 um from a side edge. The pre-driver's PMOS may share the island.
-     - The schematic puts the pre-driver's PMOS on the island and states an island of
-       2.52 by 4.92 um, the widest that keeps the 16-site goal. Sign-off's DRC and
-       abutment arrays judge it once the layout exists.
+     - The drawn ``vtt_ebufnft_2`` puts the pre-driver's PMOS on the island, which is
+       3.48 um wide in an 18-site cell, 1.80 um from both strips. Sign-off's DRC and
+       abutment checks pass on it, and ``tests/test_layout.py`` checks the clearances of the
+       frame. The 16-site goal is missed and stays under ``vtt:goals:*``.
    * - 16
      - No row tested the 1.32 V unpowered bus, where the sketch read 51 nA at ff 125 C,
        and the stress list left out MP1, MP2 and MP7.

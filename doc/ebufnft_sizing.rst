@@ -8,8 +8,8 @@ finds no path into our VDD when our supply is off. The circuit is the floating N
 "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3) with
 the changes of the design review, re-sized here for ``sg13_lv_nmos`` and ``sg13_lv_pmos``. This
 document explains how each device was sized and what the benches read on the schematic
-``cells/vtt_ebufnft_2.cdl``. The layout comes later, and the extracted cell will be judged
-again by sign-off.
+``cells/vtt_ebufnft_2.cdl``. The cell is drawn now, as "vtt_ebufnft_2" describes, and the
+section "The extracted cell" below gives the failsafe bench on its extracted netlist.
 
 Circuit
 -------
@@ -32,8 +32,10 @@ PMOS with their bodies on VDD would have to sit in a widened strip or in an NWel
 that keeps the same clearance, and either makes the cell wider. With the strips at
 0.78 um and the clearances, an island 2.52 um wide is the widest that keeps the cell at 16 sites,
 the width of its area goal. The schematic states that island, 2.52 by 4.92 um, on its
-``*.ISLAND`` line, and every bench adds its junction to the substrate as the kit's ``ddnwpsub``
-diode. The island's height is the template's, from 0.90 to 5.82 um.
+``*.ISLAND`` line, and every bench on the schematic adds its junction to the substrate as the
+kit's ``ddnwpsub`` diode. The island's height is the template's, from 0.90 to 5.82 um. The
+drawn cell needed 18 sites and an island 3.48 um wide, and the benches on its extracted netlist
+size the junction from the drawn NWell.
 
 Sizing
 ------
@@ -133,14 +135,70 @@ WELL down to VDD, and ``b`` follows. On the rising edge of Z, MP7 holds WELL wit
 On the falling edge, ``b`` first reaches only VDD minus the threshold of MN3, and MP3 completes it
 once Z and ``e`` are low, so MP1 conducts weakly for about 1.5 ns while MN2 pulls Z down.
 
+The extracted cell
+------------------
+
+The failsafe bench below ran on the netlists that ``make cells`` extracted from the drawn
+``vtt_ebufnft_2`` and ``vtt_ebufn_2``, with the commands in the first column. The failsafe
+driver's island junction is sized from its drawn NWell, 17.12 um2 and 16.8 um around, which
+is larger than the schematic's stated island. The conventional driver's 28.6 mA flows through
+the drain junctions of its MP1 into the dead well, and the failsafe driver's 0.10 nA is what
+the off MP1, MP2, MP7 and MN3 leak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Corner
+     - ivdd_na
+     - ibus_na
+     - well_margin_mv
+     - vstress_peak_v
+   * - ``python -m vtt.sim ebufnft_2 --bench failsafe``
+     - typ
+     - 0.103
+     - 0.115
+     - below 0.1
+     - 1.21
+   * - ``python -m vtt.sim ebufnft_2 --bench failsafe --corner slow``
+     - slow
+     - 1.58
+     - 1.98
+     - below 0.1
+     - 1.21
+   * - ``python -m vtt.sim ebufnft_2 --bench failsafe --temp 125``
+     - typ at 125 C
+     - 5.81
+     - 7.11
+     - below 0.1
+     - 1.22
+   * - ``python -m vtt.sim ebufn_2 --bench failsafe``
+     - typ
+     - 2.86e7
+     - 2.86e7
+     - none
+     - 1.20
+   * - ``python -m vtt.sim ebufn_2 --bench failsafe --corner slow``
+     - slow
+     - 3.02e7
+     - 3.02e7
+     - none
+     - 1.20
+
+On the same netlist the unpowered bench (``--bus 1.32``) reads 0.120 nA at typ, 1.72 nA at
+slow and 6.25 nA at typ and 125 C, and the tolerant bench reads a well dip of 229 mV at typ and
+195 mV at slow, against 226 and 189 mV on the schematic. Sign-off runs each of these benches
+through its own ``[[bench]]`` entries and holds the extracted cell to every locked row of
+``vtt_ebufnft_2`` except the power-up and overshoot rows, whose bench phases are not written
+yet.
+
 What was not run
 ----------------
 
-These figures are from the schematic only. Wiring capacitance on WELL and ``b`` will raise the
-dips, and the extracted cell is judged by sign-off once it is drawn. The island's junction is
-the stated 2.52 by 4.92 um until the layout exists. No run was made below 25 C, where the
-power-up dip grows further, nor with mismatch. The ``[[bench]]`` entries, and the ``[[fault]]``
-entries for MP6 deleted and MP6 gated from pg, come with the drawn cell. Until then the patches
-``tests/faults/well_tracking_pmos_deleted.patch`` and ``tests/faults/well_tracking_pmos_from_pg.patch``
-are applied to a copy of the schematic in ``tests/test_ebufnft.py``, where each breaks its row
-at typ and slow while the schematic meets it.
+No run was made below 25 C, where the power-up dip grows further, nor with mismatch. The
+faults are planted as sign-off's ``[[fault]]`` entries where the layout allows it. The patch
+``tests/faults/well_tracking_pmos_deleted.patch`` removes MP6 from the schematic and the layout
+source and fails ``failsafe_well_ebufnft_2`` in sign-off's copy. The patch
+``tests/faults/well_tracking_pmos_from_pg.patch`` changes the schematic only, because pg does
+not reach the gates of MP6 in the drawn cell. ``tests/test_ebufnft.py`` applies both patches to a
+copy of the schematic, where each breaks its row at typ and slow while the schematic meets it.

@@ -72,11 +72,35 @@ plain n-tap, and the pSD band has to follow the template anyway.
 Well continuity around the failsafe drivers
 -------------------------------------------
 
-The failsafe drivers are not drawn yet, and the rule below is part of their design. A row
-cell relies on the row NWell reaching a tap. The WELL island of a driver takes its own
-columns with no row NWell, and 1.80 um of PWell to the side edges (NW.b1). If a driver also
+A row cell relies on the row NWell reaching a tap. The WELL island of a driver takes its own
+columns with no row NWell, and 1.80 um of PWell to every other NWell (NW.b1). If a driver also
 had no row NWell near its sides, a cell placed between two drivers would have a well that
 reaches no tap, and a ``vtt_fill_1`` there would be an isolated well narrower than NW.a.
-Each driver therefore carries a strip of row NWell at both side edges, tied to VDD inside
-the driver and kept 1.80 um from the island. Arrays of driver, ``vtt_inv_1``, driver and of
-driver, ``vtt_fill_1``, driver go into the abutment cases when the drivers are drawn.
+Each driver therefore carries a strip of row NWell at both side edges, 0.78 um wide, tied to
+VDD by its own n-tap under the middle rail and kept 1.80 um from the island. ``vtt.frame``
+draws these strips, the island and its pSD for any layout source that sets ``ISLAND = True``,
+with the widths from the template's ``island`` keys.
+
+Sign-off's abutment check lays the driver beside every row cell and above and below a copy of
+itself, but only upright or flipped in x, never mirrored across its VSS edge, and it puts a
+cell between two drivers only where its sample happens to. ``make abutment`` runs
+``tools/abutment_arrays.py``, which builds the arrays that matter here and runs them through
+the kit's deck in one pass, with ``vtt_tap_1`` at both ends of every row as sign-off places
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - What it shows
+   * - driver, ``vtt_inv_1``, mirrored driver, from both sides
+     - the inverter's well is tied through the strips (LU.a), and nothing breaks NW.b1
+   * - driver, ``vtt_fill_1``, mirrored driver, from both sides
+     - the filler's NWell joins the strips into one well wider than NW.a
+   * - two drivers meeting at their upper or lower VSS edge, each with and without a flip
+     - the islands keep 1.80 um across the shared edge, and vias on the shared rail keep
+       their space
+
+The script fails on any marker, and on a missing GDS, an unread report or a crash. Its tests
+build the arrays from the bare frame, and plant a filler shifted by 0.10 um and an inverter
+between strips whose n-taps are removed, which must fail NW.b1 and LU.a.

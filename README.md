@@ -2,7 +2,7 @@
 
 VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
-Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` exists as a schematic, sized in the "Sizing of vtt_ebufnft_2" document, and its layout and the routed block come with later work. `signoff/pending` lists every part that is not built yet.
+Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` is a double-height cell whose PMOS stand on a floating NWell island, drawn on the island frame of `vtt.frame` and described in the "vtt_ebufnft_2" document, and sized in the "Sizing of vtt_ebufnft_2" document. The routed block comes with later work. `signoff/pending` lists every part that is not built yet.
 
 ## Setting up and running
 
@@ -30,8 +30,9 @@ A bench runs on a cell's extracted netlist and prints a table of its figures and
 ```
 python -m vtt.sim tap_1 --bench rails --corner slow
 python -m vtt.sim ebufn_2 --bench failsafe --vdd 0 --bus 1.2
+python -m vtt.sim ebufnft_2 --bench failsafe --vdd 0 --bus 1.2
 python -m vtt.sim ebufnft_2 --bench failsafe --vdd 0 --bus 1.32 --schematic
-python -m vtt.sim ebufnft_2 --bench tolerant --vdd 1.2 --bus 1.44 --schematic
+python -m vtt.sim ebufnft_2 --bench tolerant --vdd 1.2 --bus 1.44
 ```
 
 | Bench | Conditions | Figures |
@@ -56,9 +57,9 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` and the model writer `verilog` |
+| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` and the model writer `verilog` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the template, the design review table, notes on the cells and the sizing study of `vtt_ebufnft_2` |
+| `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2` and its sizing study |
 | `tools/` | the install and stage scripts of `make test`, and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
