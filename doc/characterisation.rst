@@ -46,8 +46,8 @@ per sense, each with the ``when`` of its side states.
      - the same for an input edge that moves no output, such as S while A0 equals A1, one
        ``internal_power`` group on the input for each such side state
    * - pin capacitance
-     - the input's charge over the swing, at a slew of 0.174 ns with the smallest load, as the
-       mean over the side states, rising and falling apart
+     - the input's charge over the swing on its own rising or falling edge, at a slew of
+       0.174 ns with the smallest load, as the mean over the side states
    * - leakage
      - the power from VDD and from every input held high, in each input state, from a DC
        operating point. The cell's figure is the mean over the states.
@@ -55,15 +55,79 @@ per sense, each with the ``when`` of its side states.
 The Liberty header carries the thresholds and the slew derating that sign-off simulates
 with, so the two agree by construction.
 
+Three-state outputs
+-------------------
+
+``vtt_ebufn_2`` and ``vtt_ebufnft_2`` drive Z from A while TE_B is low and let it float while
+TE_B is high. ``cells/library.yaml`` writes this as ``Z = A when TE_B = 0, else Z floats``,
+which ``vtt.logic`` reads as the function A and the floating condition TE_B, written into the
+Liberty as ``function : "A"`` and ``three_state : "TE_B"``. Z has three timing groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Related pin
+     - What it holds
+   * - ``combinational``
+     - A, positive unate
+     - delay and slew with TE_B low, as for any other arc
+   * - ``three_state_enable``
+     - TE_B, negative unate
+     - delay and slew of TE_B falling, ``cell_rise`` with A high and ``cell_fall`` with A low
+   * - ``three_state_disable``
+     - TE_B, positive unate
+     - the disable delay of TE_B rising, ``cell_rise`` from Z low (0 to Z) and ``cell_fall``
+       from Z high (1 to Z)
+
+An enable edge drives Z from the rail opposite to the level that A sends. Until 10 ps before
+TE_B starts to move, a conductance of 10 mS holds Z at that rail. It then lets go, and the edge
+drives the bare load, which is how sign-off's arcs check simulates an enable. A Z that has
+not started within 2 % of that rail fails the cell. Delay and slew are then read as for any
+other arc.
+
+A disable edge leaves Z undriven, so the usual delay to an output crossing has nothing to
+cross. In Liberty the disable's rise and fall name the level that Z leaves, and its load has
+nothing to act on once the driver is off. We therefore time the driver letting go. Z is held
+at half the supply by a source while A sends its level, and the disable delay runs from
+TE_B's 50 % crossing to the last time that the current which the cell drives into that source
+passes the middle between its driven and its released value. If that current has not fallen
+to a tenth of its driven value by the end of the window, the cell fails. The load plays no
+part, so the disable tables have the slew index alone. A floating output has no slew either,
+but OpenSTA warns about a timing group without transition tables, so the disable groups carry
+transition tables of zeros, which never set the worst slew at Z. Sign-off does not simulate
+disable arcs and says so in a note, which leaves the check of this measurement to our tests.
+
+The capacitance of Z is read with the driver off, VDD at the corner's value and TE_B high.
+One source moves Z from 0 V to VDD and back with a slew of 0.174 ns, through an ammeter for
+each level of A. The capacitance is the charge over the swing, as the mean over the levels
+of A, rising and falling apart. Sign-off only asks that a three-state output have a
+capacitance, so a test below holds the measurement to a hand value.
+
+In the two leakage states with TE_B high, Z is tied to VSS. The pull-up that is off then
+leaks from VDD with the whole supply across it, and the tie itself gives no power, so the
+figure is what the cell draws from VDD and TE_B while Z is low. Sign-off compares
+leakage only in states with a driven output, so these two states are ours alone.
+
+The energy of an enable edge belongs to Z, in an ``internal_power`` group related to TE_B
+whose ``rise_power`` is the enable with A high and ``fall_power`` the enable with A low. A
+disable edge has no output edge to carry its energy, so it stands on TE_B's own rising edge,
+one group for each level of A, read at the smallest load. TE_B has no falling table, since
+that edge's energy is already on Z.
+
 Decks
 -----
 
 Each arc and side state gets one deck per input slew. The deck holds one copy of the cell
-and runs one transient per load, with the input rising and then falling. Every load has its
-own window, long enough for the input ramp and for the output to settle through a pull
-resistance of 8 kOhm, which is pessimistic for every cell drawn so far. If the output has
-not come within 2 % of its rail at the end of a window, or a measure found no crossing, that
-load runs again with its window doubled, at most three times, and then the cell fails.
+and runs one transient per load, with the input rising and then falling. For a three-state
+output, TE_B falls first and rises at the start of the second window, so that the enable and
+the disable share one transient. Each level of A that TE_B switches also gets one deck with
+Z held for the disable delays, one transient per slew, and each three-state output one deck
+for its capacitance. Every load has its own window, long enough for the input ramp and for
+the output to settle through a pull resistance of 8 kOhm, which is pessimistic for every cell
+drawn so far. If the output has not come within 2 % of its rail at the end of a window, or a
+measure found no crossing, that load runs again with its window doubled, at most three times,
+and then the cell fails.
 
 The transients use Gear integration with the truncation error bound of sign-off's own decks
 (TRTOL 0.15) and a relative tolerance of 1e-4. The time step then follows the edges of the
@@ -88,6 +152,12 @@ Verilog models
 path delays are the Liberty's ``cell_rise`` and ``cell_fall`` at an input slew of 0.3294 ns and
 a load of 0.0648 pF, the middle point of the index. Tap and fill cells get empty modules.
 
+A three-state output is driven by ``bufif0``, or ``bufif1`` for an enable that is active high,
+so that any simulator resolves it to z while the driver is off. Its enable and disable share
+one path with the six delays 01, 10, 0z, z1, 1z and z0. The enable's ``cell_rise`` and
+``cell_fall`` give z1 and z0 and also stand for 01 and 10, which TE_B cannot cause, and the
+disable's ``cell_rise`` and ``cell_fall`` give 0z and 1z at the same input slew.
+
 Run time
 --------
 
@@ -110,20 +180,27 @@ this project's machine.
      - 49
      - 101
      - 82
+   * - vtt_ebufn_2
+     - 26
+     - 49
+     - 43
+   * - vtt_ebufnft_2
+     - 26
+     - 84
+     - 79
 
-Both corners of the four cells in the Liberty files took 84 s of wall time and 159 CPU
-seconds in ``taskset -c 2,3 make liberty JOBS=2``, against the 20 minutes that the stage has
-for the whole library. ``vtt_mux2_1`` takes 1.4 to 1.7 CPU minutes per corner, about what the
-budget allows on average for each of the library's twelve cells at two corners. CI prints the
-stage's time on every run.
+Both corners of the six cells in the Liberty files took 4 min 35 s of wall time and 544 CPU
+seconds in ``taskset -c 0,1 make liberty CORNER="typ slow" JOBS=2``, against the 20 minutes
+that the stage has for the whole library. ``vtt_ebufnft_2``, the largest cell so far, takes
+1.3 to 1.4 CPU minutes per corner, and ``vtt_mux2_1`` 1.4 to 1.7, about what the budget allows
+on average for each of the library's twelve cells at two corners. CI prints the stage's time
+on every run.
 
 What is not done yet
 --------------------
 
-Three-state outputs are not characterised yet, so ``vtt_ebufn_2`` is left out of the Liberty
-files and has no Verilog model. Both commands say so when they run, and the cell's logic,
-liberty and arcs items stay in ``signoff/pending``. Pin capacitance is one figure per
-direction, with no range over the side states.
+Pin capacitance is one figure per direction, with no range over the side states, and a
+bidirectional pin stops the characteriser and the model writer with an error.
 
 Tests
 -----
@@ -135,5 +212,17 @@ edges must agree within 1 % or 1 ps, the input charge within 5 %. The two edges 
 more than that, so a swapped edge would fail. Other cases check the edge energy and the
 input capacitance against hand values, the slowest side state picked in both orders, the
 settling limit on both sides of 2 %, the retry of only the unsettled loads, and a missing,
-garbled or wrongly ported netlist, which must fail. ``tests/test_views.py`` checks the
-Liberty reader and the Verilog generator, and ``tests/test_logic.py`` the function parser.
+garbled or wrongly ported netlist, which must fail.
+
+For the three-state outputs, ``tests/cases/char_tristate_caps.spice`` puts 3 fF to VSS and
+2 fF to VDD on Z, whose charge over swing must come out at 5 fF within 1 % on both edges.
+``tests/cases/char_gated_driver.spice`` drives Z through a conductance that TE_B turns off
+through an RC of 20 ps. Its disable delay must match the RC's delay worked out by hand for
+each slew within 0.5 ps, and the deck of its enable must pull Z to the rail opposite to the
+level that A sends and let go before TE_B moves. Further cases hold the starting rail, the
+settling and the release to their limits on both sides, pick the slowest side state of the
+enable and the disable in both orders, check that an input's capacitance is taken on its own
+edge, write the Liberty of a driver and read back its senses, tables and energies, and make
+a garbled function or netlist fail. ``tests/test_views.py`` checks the Liberty reader and
+the Verilog generator, whose driver model must read z in iverilog while TE_B is high, with
+and without its specify delays, and ``tests/test_logic.py`` the function parser.

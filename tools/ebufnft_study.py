@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 os.environ["PDK"] = "ihp-sg13g2"
 
-from vtt import char, library, ngspice, sim, spice  # noqa: E402
+from vtt import arcs, char, library, ngspice, sim, spice  # noqa: E402
 
 CELL = "vtt_ebufnft_2"
 OUTPUT = ROOT / "doc" / "ebufnft_sizing"
@@ -129,7 +129,7 @@ def drive_job(job):
     if island:
         netlist = spice.with_island(netlist, name, island)
     ports = spice.subckt_ports(netlist, name)
-    arc = char.Arc("Z", "A", (("TE_B", 0),), True)
+    arc = arcs.Arc("Z", "A", (("TE_B", 0),), True)
     rows = [char.characterise_row(name, ports, arc, slew, ngspice.model_header(corner), netlist, corner.vdd,
                                   Path(folder) / f"slew{slew}") for slew in (0, 3, 6)]
     return label, rows

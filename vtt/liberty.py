@@ -162,14 +162,18 @@ def numbers(values):
 
 
 def table(group):
-    """index_1, index_2 and the rows of a delay or power table."""
+    """index_1, index_2 and the rows of a delay or power table. A table of one index has one row."""
     values = group.complex.get("values")
     if not values:
         raise LibertyError(f"{group.kind} at line {group.line} has no values")
     rows = numbers(values[0])
     index_1 = numbers(group.complex["index_1"][0])[0] if "index_1" in group.complex else None
     index_2 = numbers(group.complex["index_2"][0])[0] if "index_2" in group.complex else None
-    if index_1 and (len(rows) != len(index_1) or any(len(row) != len(index_2 or [0]) for row in rows)):
+    if index_2 is not None:
+        fits = index_1 is not None and len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
+    else:
+        fits = index_1 is None or len(rows) == 1 and len(rows[0]) == len(index_1)
+    if not fits:
         raise LibertyError(f"{group.kind} at line {group.line}: the values do not fit the indexes")
     return index_1, index_2, rows
 

@@ -1,10 +1,12 @@
-"""Boolean functions of cells/library.yaml, written as `OUT = EXPR`."""
+"""Boolean functions of cells/library.yaml, written as `OUT = EXPR`, or for a three-state output
+as `OUT = EXPR when COND = 0, else OUT floats`."""
 
 import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 OPERATORS = "!&|^?:()"
+THREE_STATE = re.compile(r"^\s*(\w+)\s*=\s*(.+?)\s+when\s+(.+?)\s*,\s*else\s+(\w+)\s+floats\s*$")
 
 
 class LogicError(ValueError):
@@ -171,6 +173,43 @@ def parse_function(text, inputs, outputs):
     if unknown:
         raise LogicError(f"'{text}': {', '.join(sorted(unknown))} is not an input of the cell")
     return output, node
+
+
+class Output:
+    """An output's function and, for a three-state output, the condition under which it floats."""
+
+    def __init__(self, node, off=None):
+        self.node = node
+        self.off = off
+
+    def value(self, values):
+        """True or False, or None where the output floats."""
+        if self.off is not None and self.off.evaluate(values):
+            return None
+        return self.node.evaluate(values)
+
+
+def parse_output(text, inputs, outputs):
+    """Either form of an output's function, as (output, Output)."""
+    match = THREE_STATE.match(text)
+    if not match:
+        output, node = parse_function(text, inputs, outputs)
+        return output, Output(node)
+    output, expression, condition, floating = match.groups()
+    if floating != output:
+        raise LogicError(f"'{text}': {output} is driven and {floating} floats")
+    output, node = parse_function(f"{output} = {expression}", inputs, outputs)
+    compared, equals, level = condition.rpartition("=")
+    if not equals:
+        compared, level = condition, "1"
+    if level.strip() not in ("0", "1"):
+        raise LogicError(f"'{text}': the condition compares with {level.strip()!r}, not 0 or 1")
+    enable = parse(compared)
+    unknown = enable.names() - set(inputs)
+    if unknown:
+        raise LogicError(f"'{text}': {', '.join(sorted(unknown))} is not an input of the cell")
+    off = enable if level.strip() == "0" else Node("not", enable)
+    return output, Output(node, off)
 
 
 def states(names):

@@ -23,7 +23,7 @@ make verilog               # build/verilog/vtt_NAME.v
 make views                 # copies LEF, Liberty and Verilog into lef/, liberty/ and verilog/
 ```
 
-Sign-off fails when a committed view differs from a fresh build. Three-state outputs are not characterised yet, so `vtt_ebufn_2` has no Liberty and no Verilog model, and both commands say so.
+Sign-off fails when a committed view differs from a fresh build. The three-state drivers `vtt_ebufn_2` and `vtt_ebufnft_2` have their enable and disable arcs in the Liberty and a `bufif0` in their Verilog models, and the "Characterisation" document says what a disable delay means for them.
 
 A bench runs on a cell's extracted netlist and prints a table of its figures and of each device's gate voltages, then each figure as `name = value`:
 
@@ -57,7 +57,7 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` and the model writer `verilog` |
+| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, and the model writer `verilog` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
