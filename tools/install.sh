@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 python=${PYTHON:-python3}
 
 # Debian packages, by command
-declare -A packages=([make]=make [patch]=patch [rsync]=rsync [tclsh]=tcl)
+declare -A packages=([make]=make [patch]=patch [rsync]=rsync [tclsh]=tcl [iverilog]=iverilog [vvp]=iverilog)
 missing=()
 for command in "${!packages[@]}"; do
   command -v "$command" >/dev/null 2>&1 || missing+=("${packages[$command]}")
