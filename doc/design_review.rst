@@ -158,9 +158,9 @@ simulated. The numbers are those of "Design review of the VTT plan".
        schematic to ``tolerant_well_dip_ebufnft_2`` at typ and slow, and
        ``test_mp6_gated_from_pg_breaks_the_well_dip`` applies
        ``tests/faults/well_tracking_pmos_from_pg.patch`` to a copy and expects the row to
-       fail at both corners. Sign-off's ``[[fault]]`` entry needs pg routed to the gates of
-       MP6 in a copy of the layout, which is not drawn, and stands under
-       ``fault:well_tracking_pmos_from_pg``.
+       fail at both corners. The patch gates MP6 from pg in the layout source too, and
+       sign-off's ``[[fault]]`` entry ``well_tracking_pmos_from_pg`` plants it in a copy of the
+       drawn cell, where the extracted driver must fail the row.
 
 Review of the changed plan
 --------------------------

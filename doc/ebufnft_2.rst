@@ -125,10 +125,31 @@ Checks and benches
 ------------------
 
 Sign-off's DRC, LVS, extraction, LEF and abutment checks pass on the cell, its abutment check
-laying it beside every other cell in each flip and above and below a copy of itself. Two faults
-of the design are planted in copies. ``tests/faults/well_tracking_pmos_deleted.patch`` removes MP6
-from the schematic and the layout source and must fail ``failsafe_well_ebufnft_2``, and
-``tests/faults/well_island_merged.patch`` joins the island to the left strip and must fail LVS.
+laying it beside every other cell and above and below a copy of itself, upright or flipped in
+x. The stacks mirrored across VSS and the cells between two drivers go through ``make
+abutment``, as the template document explains. Three faults of the design are planted in
+copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``well_tracking_pmos_deleted``
+     - removes MP6 from the schematic and the layout source
+     - ``failsafe_well_ebufnft_2``
+   * - ``well_tracking_pmos_from_pg``
+     - gates MP6 from pg in both, wiring pg to MP6 under the lower strips
+     - ``tolerant_well_dip_ebufnft_2``
+   * - ``well_island_merged``
+     - joins the island to the left strip with NWell
+     - LVS
+
+The pg-gated copy first hung Magic's extraction in sign-off's flat mode for a Metal1 run 0.09 um
+above the strip's lower edge, and extracted in seconds with the run 0.11 um above it. The drawn
+cell is not affected, but a layout edit that makes Magic's extraction hang shows up as a
+time-out of ``signoff extract``.
 
 The benches run on the netlist that ``signoff extract`` writes, with the island's ``ddnwpsub``
 junction sized from the drawn NWell, 17.12 um2 and 16.8 um around. "Sizing of vtt_ebufnft_2"

@@ -195,10 +195,12 @@ yet.
 What was not run
 ----------------
 
-No run was made below 25 C, where the power-up dip grows further, nor with mismatch. The
-faults are planted as sign-off's ``[[fault]]`` entries where the layout allows it. The patch
+No run was made below 25 C, where the power-up dip grows further, nor with mismatch. Both MP6
+faults are sign-off ``[[fault]]`` entries on the drawn cell. The patch
 ``tests/faults/well_tracking_pmos_deleted.patch`` removes MP6 from the schematic and the layout
-source and fails ``failsafe_well_ebufnft_2`` in sign-off's copy. The patch
-``tests/faults/well_tracking_pmos_from_pg.patch`` changes the schematic only, because pg does
-not reach the gates of MP6 in the drawn cell. ``tests/test_ebufnft.py`` applies both patches to a
-copy of the schematic, where each breaks its row at typ and slow while the schematic meets it.
+source and must fail ``failsafe_well_ebufnft_2``. The patch
+``tests/faults/well_tracking_pmos_from_pg.patch`` gates MP6 from pg in both and must fail
+``tolerant_well_dip_ebufnft_2``. On the extracted copy it read 361 mV at typ and 313 mV at slow,
+so the slow corner keeps only 13 mV over the row. ``tests/test_ebufnft.py`` also applies both
+patches to a copy of the schematic, where each breaks its row at typ and slow while the
+schematic meets it.
