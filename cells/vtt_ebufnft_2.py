@@ -254,7 +254,6 @@ def draw(cell):
         level(start, column_right.bottom - GATE_ENDCAP, c_strap + GATE_LENGTH)
     cell.poly(c_strap, g_mn2a, c_strap + GATE_LENGTH, g_mn2b + GATE_LENGTH)
     c_pad = (c_strap + POLY_PAD, lr_z.contact_x)
-    c_x = c_pad[0]
     pad(cell, *c_pad)
 
     # NOR gates, padded towards the island, where the devices leave room
