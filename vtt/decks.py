@@ -98,9 +98,8 @@ def row_deck(cell, ports, arc, slew_ns, header, netlist, vdd, windows, loads=Non
     has its own window and step. Returns the deck and the times of each load's windows."""
     ramp = ramp_time(slew_ns)
     nets = dut_nets(ports, arc, {arc.output: "out"})
-    lines = [f"* {cell} {arc.name}, input slew {slew_ns:g} ns", header, netlist,
-             f"vhigh high 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", "vin in 0 pwl(0 0 1 0)",
-             f"x1 {' '.join(nets)} {cell}", f"cload out 0 {LOADS[0]:g}p", OPTIONS, ".control"]
+    lines = _preamble(f"{cell} {arc.name}, input slew {slew_ns:g} ns", cell, header, netlist, vdd, nets)
+    lines += [f"cload out 0 {LOADS[0]:g}p", OPTIONS, ".control"]
     half = DELAY_LEVEL * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
@@ -112,18 +111,10 @@ def row_deck(cell, ports, arc, slew_ns, header, netlist, vdd, windows, loads=Non
             f"delay_b{k}": f"trig v(in) val={half:g} fall=1 targ v(out) val={half:g} {second}=1",
             f"slew_a{k}": _slew(first, low, high),
             f"slew_b{k}": _slew(second, low, high),
-            f"charge_a{k}": f"integ i(vdd) from={start:.6g} to={middle:.6g}",
-            f"charge_b{k}": f"integ i(vdd) from={middle:.6g} to={stop:.6g}",
-            f"input_a{k}": f"integ i(vin) from={start:.6g} to={middle:.6g}",
-            f"input_b{k}": f"integ i(vin) from={middle:.6g} to={stop:.6g}",
-            f"level_0{k}": f"find v(out) at={start:.6g}",
-            f"level_a{k}": f"find v(out) at={middle:.6g}",
+            **_window_measures(k, start, middle, stop),
             f"level_b{k}": f"find v(out) at={stop:.6g}",
         }
-        for name, text in measures.items():
-            lines.append(f"meas tran {name} {text}")
-            lines.append(f'echo "RESULT {name} $&{name}"')
-        lines.append("destroy all")
+        _results(lines, measures)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), times
 
@@ -134,13 +125,38 @@ def _slew(direction, low, high):
     return f"trig v(out) val={high:g} fall=1 targ v(out) val={low:g} fall=1"
 
 
+def _preamble(title, cell, header, netlist, vdd, nets):
+    """A deck's title, models, cell, supplies and input source, and the one copy of the cell."""
+    return [f"* {title}", header, netlist, f"vhigh high 0 {vdd:g}", f"vdd vdd 0 {vdd:g}",
+            "vin in 0 pwl(0 0 1 0)", f"x1 {' '.join(nets)} {cell}"]
+
+
+def _window_measures(k, start, middle, stop):
+    """Charge from VDD and from the input over both halves of a pulse, and the output's levels."""
+    return {
+        f"charge_a{k}": f"integ i(vdd) from={start:.6g} to={middle:.6g}",
+        f"charge_b{k}": f"integ i(vdd) from={middle:.6g} to={stop:.6g}",
+        f"input_a{k}": f"integ i(vin) from={start:.6g} to={middle:.6g}",
+        f"input_b{k}": f"integ i(vin) from={middle:.6g} to={stop:.6g}",
+        f"level_0{k}": f"find v(out) at={start:.6g}",
+        f"level_a{k}": f"find v(out) at={middle:.6g}",
+    }
+
+
+def _results(lines, measures):
+    """Each measure, printed for the reader, and the end of the run."""
+    for name, text in measures.items():
+        lines.append(f"meas tran {name} {text}")
+        lines.append(f'echo "RESULT {name} $&{name}"')
+    lines.append("destroy all")
+
+
 def hidden_deck(cell, ports, edge, header, netlist, vdd):
     """One copy of the cell, run once per input slew with the input rising and then falling while
     every output holds on the smallest load."""
     side = dict(edge.state)
     nets = dut_nets(ports, edge)
-    lines = [f"* {cell} {edge.name}", header, netlist, f"vhigh high 0 {vdd:g}", f"vdd vdd 0 {vdd:g}",
-             "vin in 0 pwl(0 0 1 0)", f"x1 {' '.join(nets)} {cell}"]
+    lines = _preamble(f"{cell} {edge.name}", cell, header, netlist, vdd, nets)
     lines += [f"c_{port} open_{port} 0 {LOADS[0]:g}p" for port in ports
               if port not in ("VDD", "VSS", edge.pin) and port not in side]
     lines += [OPTIONS, ".control"]
@@ -148,11 +164,8 @@ def hidden_deck(cell, ports, edge, header, netlist, vdd):
     for index, slew_ns in enumerate(SLEWS):
         times[index] = start, middle, stop = pulse_run(lines, ramp_time(slew_ns),
                                                        first_window(slew_ns, LOADS[0]), vdd)
-        for part, (begin, end) in (("a", (start, middle)), ("b", (middle, stop))):
-            name = f"charge_{part}{index}"
-            lines.append(f"meas tran {name} integ i(vdd) from={begin:.6g} to={end:.6g}")
-            lines.append(f'echo "RESULT {name} $&{name}"')
-        lines.append("destroy all")
+        _results(lines, {f"charge_{part}{index}": f"integ i(vdd) from={begin:.6g} to={end:.6g}"
+                         for part, (begin, end) in (("a", (start, middle)), ("b", (middle, stop)))})
     lines += [".endc", ".end", ""]
     return "\n".join(lines), times
 
@@ -164,11 +177,10 @@ def switch_deck(cell, ports, switch, slew_ns, header, netlist, vdd, windows, loa
     ramp = ramp_time(slew_ns)
     nets = dut_nets(ports, switch, {switch.output: "out"})
     opposite = 0.0 if switch.level else vdd
-    lines = [f"* {cell} {switch.name}, input slew {slew_ns:g} ns", header, netlist,
-             f"vhigh high 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", "vin in 0 pwl(0 0 1 0)",
-             f"x1 {' '.join(nets)} {cell}", f"cload out 0 {LOADS[0]:g}p",
-             f"vpull pull 0 pwl(0 {PULL_SIEMENS:g} {LEAD / 4:.6g} {PULL_SIEMENS:g} {LEAD / 2:.6g} 0)",
-             f"bpull out 0 i=v(pull)*(v(out)-{opposite:g})", OPTIONS, ".control"]
+    lines = _preamble(f"{cell} {switch.name}, input slew {slew_ns:g} ns", cell, header, netlist, vdd, nets)
+    lines += [f"cload out 0 {LOADS[0]:g}p",
+              f"vpull pull 0 pwl(0 {PULL_SIEMENS:g} {LEAD / 4:.6g} {PULL_SIEMENS:g} {LEAD / 2:.6g} 0)",
+              f"bpull out 0 i=v(pull)*(v(out)-{opposite:g})", OPTIONS, ".control"]
     half = DELAY_LEVEL * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     enable = "rise" if switch.on else "fall"
@@ -179,17 +191,9 @@ def switch_deck(cell, ports, switch, slew_ns, header, netlist, vdd, windows, loa
         measures = {
             f"delay_a{k}": f"trig v(in) val={half:g} {enable}=1 targ v(out) val={half:g} {output}=1",
             f"slew_a{k}": _slew(output, low, high),
-            f"charge_a{k}": f"integ i(vdd) from={start:.6g} to={middle:.6g}",
-            f"charge_b{k}": f"integ i(vdd) from={middle:.6g} to={stop:.6g}",
-            f"input_a{k}": f"integ i(vin) from={start:.6g} to={middle:.6g}",
-            f"input_b{k}": f"integ i(vin) from={middle:.6g} to={stop:.6g}",
-            f"level_0{k}": f"find v(out) at={start:.6g}",
-            f"level_a{k}": f"find v(out) at={middle:.6g}",
+            **_window_measures(k, start, middle, stop),
         }
-        for name, text in measures.items():
-            lines.append(f"meas tran {name} {text}")
-            lines.append(f'echo "RESULT {name} $&{name}"')
-        lines.append("destroy all")
+        _results(lines, measures)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), times
 
@@ -199,9 +203,8 @@ def release_deck(cell, ports, switch, header, netlist, vdd):
     supply, run once per input slew with the disable edge at the start. Returns the deck and the
     start and stop of each run."""
     nets = dut_nets(ports, switch, {switch.output: "out"})
-    lines = [f"* {cell} {switch.name} release", header, netlist, f"vhigh high 0 {vdd:g}", f"vdd vdd 0 {vdd:g}",
-             "vin in 0 pwl(0 0 1 0)", f"x1 {' '.join(nets)} {cell}", f"vhold out 0 {DELAY_LEVEL * vdd:g}",
-             OPTIONS, ".control"]
+    lines = _preamble(f"{cell} {switch.name} release", cell, header, netlist, vdd, nets)
+    lines += [f"vhold out 0 {DELAY_LEVEL * vdd:g}", OPTIONS, ".control"]
     half = DELAY_LEVEL * vdd
     disable = "fall" if switch.on else "rise"
     times = {}
