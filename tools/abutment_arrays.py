@@ -15,7 +15,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vtt import layers, short_name  # noqa: E402
+from vtt import gds as gds_file, layers, short_name  # noqa: E402
 
 DRIVER = "vtt_ebufnft_2"
 MIDDLES = ("vtt_inv_1", "vtt_fill_1")
@@ -76,20 +76,14 @@ class Library:
         if name in self.sizes:
             return self.sizes[name]
         path = self.folder / f"{name}.gds"
-        if not path.is_file():
-            raise ArrayError(f"no GDS for {name}: {path}")
-        source = db.Layout()
         try:
-            source.read(str(path))
-        except RuntimeError as error:
-            raise ArrayError(f"{path}: not a readable GDS: {error}") from None
-        cell = source.cell(name)
-        if cell is None:
-            raise ArrayError(f"{path}: no cell named {name}")
-        boundary = source.find_layer(*layers.PR_BOUNDARY)
-        if boundary is None or cell.bbox_per_layer(boundary).empty():
+            source, cell = gds_file.read_cell(path, name)
+        except gds_file.GdsError as error:
+            raise ArrayError(str(error)) from None
+        box = gds_file.frame(source, cell)
+        if box is None:
             raise ArrayError(f"{path}: {name} has no prBoundary, so it cannot be abutted")
-        frame = cell.dbbox_per_layer(boundary)
+        frame = box.to_dtype(source.dbu)
         if abs(frame.left) > 1e-9 or abs(frame.bottom) > 1e-9:
             raise ArrayError(f"{path}: the prBoundary of {name} does not start at the origin")
         if abs(source.dbu - DBU) > 1e-12:

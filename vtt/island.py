@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from vtt import BenchError, layers
+from vtt.gds import GdsError, frame as gds_frame, read_cell
 
 
 @dataclass(frozen=True)
@@ -28,20 +29,15 @@ def drawn_island(gds, cell_name, net):
     if not gds.is_file():
         raise BenchError(f"{cell_name} has a {net} net, and its island is read from its GDS, "
                          f"which is missing: {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise BenchError(f"{gds}: not a readable GDS, so the {net} island cannot be read: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise BenchError(f"{gds}: no cell named {cell_name}")
+        layout, cell = read_cell(gds, cell_name)
+    except GdsError as error:
+        raise BenchError(f"{error}, so the {net} island cannot be read") from None
 
-    boundary = layout.find_layer(*layers.PR_BOUNDARY)
-    if boundary is None or cell.bbox_per_layer(boundary).empty():
+    frame = gds_frame(layout, cell)
+    if frame is None:
         raise BenchError(f"{gds}: {cell_name} has no prBoundary ({layers.PR_BOUNDARY[0]}/{layers.PR_BOUNDARY[1]}), "
                          f"so its side edges and the {net} island are unknown")
-    frame = cell.bbox_per_layer(boundary)
 
     nwell = layout.find_layer(*layers.NWELL)
     wells = db.Region() if nwell is None else db.Region(cell.begin_shapes_rec(nwell)).merged()

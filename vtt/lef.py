@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vtt import layers
+from vtt import gds as gds_file, layers
 from vtt.template import load as load_template
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -27,18 +27,10 @@ def _rects(region):
 
 
 def read_cell(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"no GDS for {name}: {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: not a readable GDS: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{gds}: no cell named {name}")
-    return layout, cell
+        return gds_file.read_cell(gds, name)
+    except gds_file.GdsError as error:
+        raise LefError(str(error)) from None
 
 
 def abstract(gds, name, pins, kind="row", template=None):
@@ -47,10 +39,9 @@ def abstract(gds, name, pins, kind="row", template=None):
     layout, cell = read_cell(gds, name)
     dbu = layout.dbu
 
-    boundary = layout.find_layer(*layers.PR_BOUNDARY)
-    if boundary is None or cell.bbox_per_layer(boundary).empty():
+    frame = gds_file.frame(layout, cell)
+    if frame is None:
         raise LefError(f"{gds}: {name} has no prBoundary ({layers.PR_BOUNDARY[0]}/{layers.PR_BOUNDARY[1]})")
-    frame = cell.bbox_per_layer(boundary)
     if frame.left != 0 or frame.bottom != 0:
         raise LefError(f"{gds}: the prBoundary of {name} does not start at the origin")
     width, height = frame.width() * dbu, frame.height() * dbu
