@@ -217,8 +217,8 @@ garbled or wrongly ported netlist, which must fail.
 For the three-state outputs, ``tests/cases/char_tristate_caps.spice`` puts 3 fF to VSS and
 2 fF to VDD on Z, whose charge over swing must come out at 5 fF within 1 % on both edges.
 ``tests/cases/char_gated_driver.spice`` drives Z through a conductance that TE_B turns off
-through an RC of 20 ps. Its disable delay must match the RC's delay worked out by hand for
-each slew within 0.5 ps, and the deck of its enable must pull Z to the rail opposite to the
+through an RC of 20 ps. Its disable delay must match the delay that the RC gives in closed
+form for each slew within 0.5 ps, and the deck of its enable must pull Z to the rail opposite to the
 level that A sends and let go before TE_B moves. Further cases hold the starting rail, the
 settling and the release to their limits on both sides, pick the slowest side state of the
 enable and the disable in both orders, check that an input's capacitance is taken on its own

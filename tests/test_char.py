@@ -458,14 +458,14 @@ def gate_delay(slew_ns, tau=20e-12):
 
 
 @pytest.mark.parametrize("switch", [SENDS_LOW, SENDS_HIGH])
-def test_the_disable_delay_against_a_gate_delay_by_hand(typical, tmp_path, switch):
+def test_the_disable_delay_against_the_gate_delay_in_closed_form(typical, tmp_path, switch):
     corner, header = typical
     _, delays = measure.characterise_release("vtt_ebufn_2", DRIVER_PORTS, switch, header, GATED.read_text(),
                                              corner.vdd, tmp_path)
     for slew_ns, delay in zip(decks.SLEWS, delays):
         assert delay == approx(gate_delay(slew_ns), abs=0.5e-12)
 
-    # a slow edge gives the RC itself, and the fastest edge less, so both ends of the hand value count
+    # a slow edge gives the RC itself, and the fastest edge less, so both ends of the closed form count
     assert gate_delay(decks.SLEWS[-1]) == approx(20e-12, abs=0.1e-12)
     assert gate_delay(decks.SLEWS[0]) < 17e-12
 
