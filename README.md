@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two co
 
 ```
 make cells     # every cell's GDS, LEF and extracted netlist, in parallel
-make test      # installs what is missing, unit tests, cells, Liberty, Verilog, then signoff run
+make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, then signoff run
 ```
 
 `make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`.
@@ -49,6 +49,8 @@ The failsafe bench with `--bus 1.32` is the unpowered case, the highest bus leve
 
 The library is judged by `signoff`, a tool installed on the machine and not part of this repository. `make test` ends with `signoff run signoff/vtt.toml`, whose last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
 
+Sign-off lays a double-height cell beside the others only upright or flipped in x, so `make abutment` runs `tools/abutment_arrays.py`, which puts the failsafe driver into the arrays that sign-off does not build and runs them through the kit's DRC deck. The "Row template" document lists the arrays, and the `tool:` row in `signoff/pending` says why the check is ours.
+
 The specification's limits and corners are in `signoff/vtt.limits.toml`, a locked copy that the project does not edit.
 
 ## Layout of the repository
@@ -62,4 +64,4 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2` and its sizing study |
-| `tools/` | the install and stage scripts of `make test`, and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
+| `tools/` | the install and stage scripts of `make test`, `abutment_arrays.py` for the driver's arrays (`make abutment`), and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
