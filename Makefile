@@ -12,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells abutment liberty verilog views study install unit signoff test clean
+.PHONY: all cells abutment liberty verilog compare views study install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -39,6 +39,10 @@ liberty:
 
 verilog:
 	$(PYTHON) -m vtt.verilog
+
+# Each drawn cell with a kit match beside that kit cell, on the views just built
+compare:
+	@for cell in inv_1 mux2_1 ebufn_2 ebufnft_2; do $(PYTHON) -m vtt.compare $$cell --corner typ,slow || exit 1; done
 
 views:
 	mkdir -p lef liberty verilog
@@ -67,6 +71,7 @@ test:
 	@bash tools/stage.sh abutment $(MAKE) --no-print-directory abutment
 	@bash tools/stage.sh liberty $(MAKE) --no-print-directory liberty CORNER="typ slow"
 	@bash tools/stage.sh verilog $(MAKE) --no-print-directory verilog
+	@bash tools/stage.sh compare $(MAKE) --no-print-directory compare
 	@bash tools/stage.sh pending cat signoff/pending
 	@bash tools/stage.sh signoff signoff run $(CONFIG)
 

@@ -2,14 +2,13 @@
 
 import argparse
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vtt import ROOT, BenchError, liberty, library, logic, ngspice, spice
+from vtt import ROOT, BenchError, lef, liberty, library, logic, ngspice, spice
 from vtt.arcs import CharError, arcs, functions, hidden_edges, switches, timing_groups
 from vtt.decks import CAPACITANCE_SLEW, DELAY_LEVEL, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS
 from vtt.measure import (characterise_hidden, characterise_leakage, characterise_off_capacitance, characterise_release,
@@ -23,7 +22,6 @@ DELAY_TEMPLATE = "delay_7x7"
 RELEASE_TEMPLATE = "delay_7"
 ENERGY_TEMPLATE = "energy_7x7"
 HIDDEN_TEMPLATE = "energy_7"
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
 
 @dataclass
@@ -105,14 +103,11 @@ def characterise(infos, corner, jobs, netlists=None, lef_folder=BUILD / "lef", r
 
 
 def area(name, lef_folder=BUILD / "lef"):
-    path = Path(lef_folder) / f"{name}.lef"
     try:
-        match = SIZE.search(path.read_text())
-    except OSError as error:
-        raise CharError(f"{path}: {error.strerror}; run make cells first") from None
-    if match is None:
-        raise CharError(f"{path}: no SIZE statement")
-    return float(match.group(1)) * float(match.group(2))
+        width, height = lef.size(Path(lef_folder) / f"{name}.lef", name)
+    except lef.LefError as error:
+        raise CharError(f"{error}; run make cells first") from None
+    return width * height
 
 
 # tables

@@ -1,5 +1,6 @@
 """LEF abstracts written from a cell's GDS."""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -122,6 +123,25 @@ def _geometry(regions, dbu, indent):
 def _on_edge(polygon, point):
     probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
     return polygon.touches(probe)
+
+
+def size(path, name):
+    """Width and height of one MACRO in a LEF file, which may hold many."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LefError(f"{path}: {error.strerror}") from None
+    body = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text,
+                     re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise LefError(f"{path}: no MACRO {name}")
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body.group(1), re.MULTILINE)
+    if found is None:
+        raise LefError(f"{path}: MACRO {name} has no SIZE statement")
+    try:
+        return float(found.group(1)), float(found.group(2))
+    except ValueError:
+        raise LefError(f"{path}: MACRO {name} has a SIZE of '{found.group(0).strip()}'") from None
 
 
 def header(generator, source):

@@ -1,0 +1,568 @@
+Comparison with the kit
+=======================
+
+``python -m vtt.compare`` puts one of our cells beside the kit's nearest cell. It reads the
+area from both LEF files, the delay and output slew of every arc from both Liberty files at
+three points, and the leakage from both, and prints each with the ratio ours over kit. The kit's
+views are read where they lie under ``$PDK_ROOT``, ``sg13g2_stdcell.lef`` and, for our typical
+and slow corners, ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``.
+Without ``--ref`` the kit cell is the one that ``cells/library.yaml`` names for the cell.
+
+.. code-block:: sh
+
+   make cells && make liberty
+   python -m vtt.compare ebufn_2 --ref sg13g2_ebufn_2 --corner typ,slow
+   python -m vtt.compare ebufnft_2 --committed      # the committed lef/ and liberty/
+
+By default the command reads ``build/lef`` and ``build/liberty``, and with ``--committed`` the
+views in ``lef/`` and ``liberty/``. Sign-off fails when the two differ.
+
+How the figures are read
+------------------------
+
+The three points are the smallest, the middle and the largest point of our delay index, which
+is the kit's ``TIMING_DELAY_7x7ds1`` index. They are 0.0186 ns of input slew into 1 fF,
+0.3294 ns into 64.8 fF, and 2.5074 ns into 300 fF. Both tables are read at the same slew and at
+the same load outside the cell, with bilinear interpolation between index points. A figure that
+lies beyond a table's index is extrapolated linearly from the two outermost points and marked
+with an asterisk.
+
+The load needs care for a three-state output. The kit's tables for ``sg13g2_ebufn_2`` are
+indexed by the load plus the pin's own capacitance, rise or fall as the table's edge, so its
+first rise point is 1 fF plus 4.4993 fF. Our index is the load alone, since the output's own
+capacitance is already in the extracted netlist that the decks drive. The command therefore
+reads a kit table at the load plus that capacitance, and it stops with an error for a kit table
+whose first point is not ``min_capacitance`` plus it, since the load it means is then unknown.
+The kit's plain outputs have no pin capacitance and their index starts at 1 fF, which passes
+the same test.
+
+Arcs are matched by output, related pin, timing type, sense and the side states of their
+``when``, so ``!A0&A1`` and the kit's ``(!A0 * A1)`` are one arc. An arc that only one side has
+is printed with ``only ours`` or ``only the kit`` and ``gap`` in place of a ratio, such as the
+kit's default ``non_unate`` S arc of ``sg13g2_mux2_1``. A disable leaves Z floating, so the
+transition tables of ``three_state_disable`` are not compared. Ours are zeros by design, as
+the "Characterisation" document explains, and the kit's repeat its delays. A cell without a kit
+match, a kit cell that is missing from the kit's Liberty or LEF, and a corner that the locked
+limits do not define each stop the command with an error.
+
+One interpolated figure is checked against a second simulation in ``tests/test_compare.py``.
+The test characterises ``vtt_inv_1`` from its schematic at the slews 0.174 and 0.3294 ns, reads
+the resulting tables at 0.25 ns and 50 fF, between the index points, and runs a deck written
+apart from the characteriser at that point. On the run that wrote this document the two agreed
+as below, and the test allows 2 % on delay and 4 % on slew, less than the gap between rise and
+fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Interpolated, ns
+     - Direct run, ns
+   * - rise delay
+     - 0.2561
+     - 0.2563
+   * - fall delay
+     - 0.2314
+     - 0.2322
+   * - rise slew
+     - 0.2182
+     - 0.2141
+   * - fall slew
+     - 0.1676
+     - 0.1639
+
+Summary
+-------
+
+The ratios below are ours over kit at the typical corner, read from the tables further down.
+The delay is the A to Z (or A to Y, A0 to X) arc at the middle point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kit cell
+     - Area
+     - Leakage
+     - Rise delay
+     - Fall delay
+   * - ``vtt_inv_1``
+     - ``sg13g2_inv_1``
+     - 0.889
+     - 0.921
+     - 0.913
+     - 0.892
+   * - ``vtt_mux2_1``
+     - ``sg13g2_mux2_1``
+     - 0.889
+     - 0.745
+     - 1.09
+     - 0.971
+   * - ``vtt_ebufn_2``
+     - ``sg13g2_ebufn_2``
+     - 0.889
+     - 0.726
+     - 0.839
+     - 0.970
+   * - ``vtt_ebufnft_2``
+     - ``sg13g2_ebufn_2``
+     - 3.20
+     - 1.28
+     - 1.14
+     - 1.07
+
+Our single-height cells are one row of 3.36 um where the kit's is 3.78 um, so at equal width
+they take 0.889 of its area.
+
+Where vtt_ebufnft_2 is larger or slower
+---------------------------------------
+
+The failsafe driver is 3.2 times the area of ``sg13g2_ebufn_2``, 58.06 against 18.14 um2.
+It is a double-height cell of 18 sites, because its WELL island has to keep 1.80 um from every
+other NWell, the rows above and below and the tied strips at its side edges included, as the
+"vtt_ebufnft_2" document explains. Even at the area goal of 16 sites it would be 2.8 times the
+kit's cell.
+
+Into large loads it drives as the kit's cell does. At 300 fF its A to Z delays are 0.977 and
+0.992 of the kit's at typ and 0.982 and 1.03 at slow. Into small loads it is slower, 2.16 times
+the kit's rise delay and 1.54 times its fall delay at the smallest point (typ), and 1.14 and
+1.07 times at the middle point. The output slews follow the same pattern, about 2.2 times the
+kit's at the smallest point and 0.855 to 1.12 times at the others. A delay that grows only
+where the load is small points at the cell itself. Besides the drains of MP1 and MN1, the
+sources of MP4, MP5, MP6 and MN5 and the gate of MP2 are on Z, which reads 9.29 fF with the
+driver off, against 1.81 fF for ``vtt_ebufn_2`` and 5.95 fF for the kit's cell in their Liberty
+files. The gate of MP1 is also reached through MN3 rather than straight from the NAND, and MP5
+and MP7 load the same node ``b``. We have not simulated these two causes apart.
+
+The enable arc reads 5.04 times the kit's rise delay at the smallest point. Part of that is how
+the enable is timed. Ours drives Z from the opposite rail, and our ``vtt_ebufn_2`` reads 2.81
+times the kit's at the same point, so ``vtt_ebufnft_2`` is 1.8 times our conventional driver
+there, less than the 2.5 times of its data arc. The disable's ``cell_fall``, Z letting go of a
+high level, reads 2.0 to 5.1 times the kit's at typ for both of our drivers. We time the
+pull-up letting go of a source at half the supply, through the inverter and the NAND. The kit's
+Liberty does not say how its disable is timed, and its figure hardly changes with the input
+slew (0.0276 ns at both 0.0186 and 0.174 ns), so we do not read that ratio as a difference in
+speed.
+
+Its leakage is 1.28 times the kit's at typ and 1.6 times at slow, against 0.726 and 1.04 for
+``vtt_ebufn_2``. We have not split it by device. The decks of ``vtt.char`` run the extracted
+netlist as it stands, so the junction between the WELL island and the substrate, which the
+benches add as a ``ddnwpsub`` diode, is not in these figures.
+
+Tables
+------
+
+Each table below was printed by the command above it on the Liberty and LEF committed with
+this document. The delays and slews are in ns.
+
+vtt_inv_1
+~~~~~~~~~
+
+.. code-block:: sh
+
+   python -m vtt.compare inv_1 --ref sg13g2_inv_1 --corner typ,slow --committed
+
+.. rubric:: vtt_inv_1 against sg13g2_inv_1 at typ (tt, 1.2 V, 25 C)
+
+==========  =========  ============  ========
+Figure      vtt_inv_1  sg13g2_inv_1  Ours/kit
+==========  =========  ============  ========
+area um2    4.84       5.44          0.889
+leakage nW  0.058      0.063         0.921
+==========  =========  ============  ========
+
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                    Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+A to Y, combinational, negative_unate  cell_rise        smallest  0.0186   0.001    0.0195   0.0206  0.951
+A to Y, combinational, negative_unate  cell_rise        middle    0.3294   0.0648   0.332    0.363   0.913
+A to Y, combinational, negative_unate  cell_rise        largest   2.5074   0.3      1.92     2.06    0.936
+A to Y, combinational, negative_unate  rise_transition  smallest  0.0186   0.001    0.0121   0.0126  0.957
+A to Y, combinational, negative_unate  rise_transition  middle    0.3294   0.0648   0.278    0.31    0.896
+A to Y, combinational, negative_unate  rise_transition  largest   2.5074   0.3      1.45     1.67    0.868
+A to Y, combinational, negative_unate  cell_fall        smallest  0.0186   0.001    0.0181   0.0199  0.909
+A to Y, combinational, negative_unate  cell_fall        middle    0.3294   0.0648   0.301    0.337   0.892
+A to Y, combinational, negative_unate  cell_fall        largest   2.5074   0.3      1.79     1.92    0.93
+A to Y, combinational, negative_unate  fall_transition  smallest  0.0186   0.001    0.00919  0.0104  0.886
+A to Y, combinational, negative_unate  fall_transition  middle    0.3294   0.0648   0.214    0.258   0.83
+A to Y, combinational, negative_unate  fall_transition  largest   2.5074   0.3      1.17     1.43    0.821
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+
+.. rubric:: vtt_inv_1 against sg13g2_inv_1 at slow (ss, 1.08 V, 125 C)
+
+==========  =========  ============  ========
+Figure      vtt_inv_1  sg13g2_inv_1  Ours/kit
+==========  =========  ============  ========
+area um2    4.84       5.44          0.889
+leakage nW  0.303      0.307         0.99
+==========  =========  ============  ========
+
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                    Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+A to Y, combinational, negative_unate  cell_rise        smallest  0.0186   0.001    0.0269   0.0282  0.954
+A to Y, combinational, negative_unate  cell_rise        middle    0.3294   0.0648   0.446    0.489   0.912
+A to Y, combinational, negative_unate  cell_rise        largest   2.5074   0.3      2.46     2.7     0.913
+A to Y, combinational, negative_unate  rise_transition  smallest  0.0186   0.001    0.0186   0.0179  1.04
+A to Y, combinational, negative_unate  rise_transition  middle    0.3294   0.0648   0.413    0.435   0.95
+A to Y, combinational, negative_unate  rise_transition  largest   2.5074   0.3      1.96     2.21    0.886
+A to Y, combinational, negative_unate  cell_fall        smallest  0.0186   0.001    0.025    0.0276  0.905
+A to Y, combinational, negative_unate  cell_fall        middle    0.3294   0.0648   0.406    0.46    0.881
+A to Y, combinational, negative_unate  cell_fall        largest   2.5074   0.3      2.3      2.58    0.889
+A to Y, combinational, negative_unate  fall_transition  smallest  0.0186   0.001    0.0148   0.0149  0.995
+A to Y, combinational, negative_unate  fall_transition  middle    0.3294   0.0648   0.331    0.368   0.899
+A to Y, combinational, negative_unate  fall_transition  largest   2.5074   0.3      1.6      1.95    0.823
+=====================================  ===============  ========  =======  =======  =======  ======  ========
+
+vtt_mux2_1
+~~~~~~~~~~
+
+.. code-block:: sh
+
+   python -m vtt.compare mux2_1 --ref sg13g2_mux2_1 --corner typ,slow --committed
+
+.. rubric:: vtt_mux2_1 against sg13g2_mux2_1 at typ (tt, 1.2 V, 25 C)
+
+==========  ==========  =============  ========
+Figure      vtt_mux2_1  sg13g2_mux2_1  Ours/kit
+==========  ==========  =============  ========
+area um2    16.1        18.1           0.889
+leakage nW  0.184       0.246          0.745
+==========  ==========  =============  ========
+
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+Arc                                                 Table            Point     Slew ns  Load pF  Ours ns       Kit ns  Ours/kit
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+A0 to X, combinational, positive_unate              cell_rise        smallest  0.0186   0.001    0.0894        0.0778  1.15
+A0 to X, combinational, positive_unate              cell_rise        middle    0.3294   0.0648   0.391         0.359   1.09
+A0 to X, combinational, positive_unate              cell_rise        largest   2.5074   0.3      1.36          1.23    1.1
+A0 to X, combinational, positive_unate              rise_transition  smallest  0.0186   0.001    0.0267        0.0207  1.29
+A0 to X, combinational, positive_unate              rise_transition  middle    0.3294   0.0648   0.271         0.273   0.994
+A0 to X, combinational, positive_unate              rise_transition  largest   2.5074   0.3      1.22          1.22    0.995
+A0 to X, combinational, positive_unate              cell_fall        smallest  0.0186   0.001    0.104         0.0972  1.07
+A0 to X, combinational, positive_unate              cell_fall        middle    0.3294   0.0648   0.359         0.37    0.971
+A0 to X, combinational, positive_unate              cell_fall        largest   2.5074   0.3      1.13          1.17    0.958
+A0 to X, combinational, positive_unate              fall_transition  smallest  0.0186   0.001    0.0239        0.0294  0.812
+A0 to X, combinational, positive_unate              fall_transition  middle    0.3294   0.0648   0.207         0.214   0.968
+A0 to X, combinational, positive_unate              fall_transition  largest   2.5074   0.3      0.909         0.922   0.985
+A1 to X, combinational, positive_unate              cell_rise        smallest  0.0186   0.001    0.0758        0.074   1.02
+A1 to X, combinational, positive_unate              cell_rise        middle    0.3294   0.0648   0.367         0.359   1.02
+A1 to X, combinational, positive_unate              cell_rise        largest   2.5074   0.3      1.3           1.24    1.04
+A1 to X, combinational, positive_unate              rise_transition  smallest  0.0186   0.001    0.0243        0.0245  0.995
+A1 to X, combinational, positive_unate              rise_transition  middle    0.3294   0.0648   0.271         0.273   0.992
+A1 to X, combinational, positive_unate              rise_transition  largest   2.5074   0.3      1.21          1.22    0.995
+A1 to X, combinational, positive_unate              cell_fall        smallest  0.0186   0.001    0.0938        0.097   0.967
+A1 to X, combinational, positive_unate              cell_fall        middle    0.3294   0.0648   0.355         0.37    0.958
+A1 to X, combinational, positive_unate              cell_fall        largest   2.5074   0.3      1.13          1.18    0.96
+A1 to X, combinational, positive_unate              fall_transition  smallest  0.0186   0.001    0.024         0.0296  0.812
+A1 to X, combinational, positive_unate              fall_transition  middle    0.3294   0.0648   0.207         0.214   0.97
+A1 to X, combinational, positive_unate              fall_transition  largest   2.5074   0.3      0.909         0.923   0.986
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        smallest  0.0186   0.001    0.0718        0.0809  0.888
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        middle    0.3294   0.0648   0.348         0.361   0.966
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        largest   2.5074   0.3      1.25          1.25    1
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  smallest  0.0186   0.001    0.0207        0.0204  1.01
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  middle    0.3294   0.0648   0.271         0.273   0.992
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  largest   2.5074   0.3      1.21          1.22    0.995
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        smallest  0.0186   0.001    0.0771        0.108   0.713
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        middle    0.3294   0.0648   0.336         0.361   0.93
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        largest   2.5074   0.3      1.09          1.13    0.957
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  smallest  0.0186   0.001    0.0225        0.0237  0.949
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  middle    0.3294   0.0648   0.208         0.211   0.987
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  largest   2.5074   0.3      0.91          0.921   0.988
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        smallest  0.0186   0.001    0.14          0.116   1.21
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        middle    0.3294   0.0648   0.429         0.384   1.12
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        largest   2.5074   0.3      1.32          1.19    1.1
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  smallest  0.0186   0.001    0.023         0.0209  1.1
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  middle    0.3294   0.0648   0.271         0.272   0.997
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  largest   2.5074   0.3      1.21          1.22    0.995
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        smallest  0.0186   0.001    0.145         0.139   1.04
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        middle    0.3294   0.0648   0.402         0.384   1.05
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        largest   2.5074   0.3      1.15          1.1     1.05
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  smallest  0.0186   0.001    0.024         0.0241  0.998
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  middle    0.3294   0.0648   0.206         0.209   0.986
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  largest   2.5074   0.3      0.902         0.917   0.983
+S to X, combinational, non_unate                    cell_rise        smallest  0.0186   0.001    only the kit  0.0809  gap
+S to X, combinational, non_unate                    cell_rise        middle    0.3294   0.0648   only the kit  0.361   gap
+S to X, combinational, non_unate                    cell_rise        largest   2.5074   0.3      only the kit  1.25    gap
+S to X, combinational, non_unate                    rise_transition  smallest  0.0186   0.001    only the kit  0.0204  gap
+S to X, combinational, non_unate                    rise_transition  middle    0.3294   0.0648   only the kit  0.273   gap
+S to X, combinational, non_unate                    rise_transition  largest   2.5074   0.3      only the kit  1.22    gap
+S to X, combinational, non_unate                    cell_fall        smallest  0.0186   0.001    only the kit  0.108   gap
+S to X, combinational, non_unate                    cell_fall        middle    0.3294   0.0648   only the kit  0.361   gap
+S to X, combinational, non_unate                    cell_fall        largest   2.5074   0.3      only the kit  1.13    gap
+S to X, combinational, non_unate                    fall_transition  smallest  0.0186   0.001    only the kit  0.0237  gap
+S to X, combinational, non_unate                    fall_transition  middle    0.3294   0.0648   only the kit  0.211   gap
+S to X, combinational, non_unate                    fall_transition  largest   2.5074   0.3      only the kit  0.921   gap
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+
+.. rubric:: vtt_mux2_1 against sg13g2_mux2_1 at slow (ss, 1.08 V, 125 C)
+
+==========  ==========  =============  ========
+Figure      vtt_mux2_1  sg13g2_mux2_1  Ours/kit
+==========  ==========  =============  ========
+area um2    16.1        18.1           0.889
+leakage nW  0.917       1.06           0.868
+==========  ==========  =============  ========
+
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+Arc                                                 Table            Point     Slew ns  Load pF  Ours ns       Kit ns  Ours/kit
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+A0 to X, combinational, positive_unate              cell_rise        smallest  0.0186   0.001    0.145         0.121   1.2
+A0 to X, combinational, positive_unate              cell_rise        middle    0.3294   0.0648   0.568         0.534   1.06
+A0 to X, combinational, positive_unate              cell_rise        largest   2.5074   0.3      2.04          1.87    1.09
+A0 to X, combinational, positive_unate              rise_transition  smallest  0.0186   0.001    0.0431        0.0329  1.31
+A0 to X, combinational, positive_unate              rise_transition  middle    0.3294   0.0648   0.42          0.421   0.997
+A0 to X, combinational, positive_unate              rise_transition  largest   2.5074   0.3      1.88          1.88    0.997
+A0 to X, combinational, positive_unate              cell_fall        smallest  0.0186   0.001    0.159         0.15    1.05
+A0 to X, combinational, positive_unate              cell_fall        middle    0.3294   0.0648   0.54          0.552   0.978
+A0 to X, combinational, positive_unate              cell_fall        largest   2.5074   0.3      1.77          1.79    0.992
+A0 to X, combinational, positive_unate              fall_transition  smallest  0.0186   0.001    0.0383        0.0472  0.811
+A0 to X, combinational, positive_unate              fall_transition  middle    0.3294   0.0648   0.341         0.348   0.98
+A0 to X, combinational, positive_unate              fall_transition  largest   2.5074   0.3      1.5           1.52    0.989
+A1 to X, combinational, positive_unate              cell_rise        smallest  0.0186   0.001    0.122         0.121   1.01
+A1 to X, combinational, positive_unate              cell_rise        middle    0.3294   0.0648   0.537         0.535   1
+A1 to X, combinational, positive_unate              cell_rise        largest   2.5074   0.3      1.96          1.87    1.04
+A1 to X, combinational, positive_unate              rise_transition  smallest  0.0186   0.001    0.0393        0.0326  1.21
+A1 to X, combinational, positive_unate              rise_transition  middle    0.3294   0.0648   0.418         0.422   0.992
+A1 to X, combinational, positive_unate              rise_transition  largest   2.5074   0.3      1.88          1.88    0.996
+A1 to X, combinational, positive_unate              cell_fall        smallest  0.0186   0.001    0.145         0.15    0.967
+A1 to X, combinational, positive_unate              cell_fall        middle    0.3294   0.0648   0.524         0.553   0.949
+A1 to X, combinational, positive_unate              cell_fall        largest   2.5074   0.3      1.75          1.79    0.98
+A1 to X, combinational, positive_unate              fall_transition  smallest  0.0186   0.001    0.0386        0.0474  0.813
+A1 to X, combinational, positive_unate              fall_transition  middle    0.3294   0.0648   0.341         0.348   0.98
+A1 to X, combinational, positive_unate              fall_transition  largest   2.5074   0.3      1.5           1.52    0.99
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        smallest  0.0186   0.001    0.114         0.126   0.907
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        middle    0.3294   0.0648   0.518         0.539   0.96
+S to X, combinational, positive_unate, when !A0&A1  cell_rise        largest   2.5074   0.3      1.9           1.9     1
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  smallest  0.0186   0.001    0.0331        0.0323  1.02
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  middle    0.3294   0.0648   0.418         0.421   0.993
+S to X, combinational, positive_unate, when !A0&A1  rise_transition  largest   2.5074   0.3      1.87          1.88    0.996
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        smallest  0.0186   0.001    0.12          0.165   0.724
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        middle    0.3294   0.0648   0.5           0.547   0.915
+S to X, combinational, positive_unate, when !A0&A1  cell_fall        largest   2.5074   0.3      1.7           1.76    0.968
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  smallest  0.0186   0.001    0.0362        0.0375  0.967
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  middle    0.3294   0.0648   0.341         0.345   0.989
+S to X, combinational, positive_unate, when !A0&A1  fall_transition  largest   2.5074   0.3      1.5           1.52    0.992
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        smallest  0.0186   0.001    0.225         0.18    1.25
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        middle    0.3294   0.0648   0.646         0.584   1.11
+S to X, combinational, negative_unate, when A0&!A1  cell_rise        largest   2.5074   0.3      2.02          1.84    1.09
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  smallest  0.0186   0.001    0.0367        0.0329  1.12
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  middle    0.3294   0.0648   0.42          0.42    0.998
+S to X, combinational, negative_unate, when A0&!A1  rise_transition  largest   2.5074   0.3      1.87          1.88    0.996
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        smallest  0.0186   0.001    0.23          0.214   1.07
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        middle    0.3294   0.0648   0.618         0.593   1.04
+S to X, combinational, negative_unate, when A0&!A1  cell_fall        largest   2.5074   0.3      1.84          1.75    1.05
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  smallest  0.0186   0.001    0.0386        0.0384  1.01
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  middle    0.3294   0.0648   0.341         0.344   0.99
+S to X, combinational, negative_unate, when A0&!A1  fall_transition  largest   2.5074   0.3      1.5           1.51    0.989
+S to X, combinational, non_unate                    cell_rise        smallest  0.0186   0.001    only the kit  0.126   gap
+S to X, combinational, non_unate                    cell_rise        middle    0.3294   0.0648   only the kit  0.539   gap
+S to X, combinational, non_unate                    cell_rise        largest   2.5074   0.3      only the kit  1.9     gap
+S to X, combinational, non_unate                    rise_transition  smallest  0.0186   0.001    only the kit  0.0323  gap
+S to X, combinational, non_unate                    rise_transition  middle    0.3294   0.0648   only the kit  0.421   gap
+S to X, combinational, non_unate                    rise_transition  largest   2.5074   0.3      only the kit  1.88    gap
+S to X, combinational, non_unate                    cell_fall        smallest  0.0186   0.001    only the kit  0.165   gap
+S to X, combinational, non_unate                    cell_fall        middle    0.3294   0.0648   only the kit  0.547   gap
+S to X, combinational, non_unate                    cell_fall        largest   2.5074   0.3      only the kit  1.76    gap
+S to X, combinational, non_unate                    fall_transition  smallest  0.0186   0.001    only the kit  0.0375  gap
+S to X, combinational, non_unate                    fall_transition  middle    0.3294   0.0648   only the kit  0.345   gap
+S to X, combinational, non_unate                    fall_transition  largest   2.5074   0.3      only the kit  1.52    gap
+==================================================  ===============  ========  =======  =======  ============  ======  ========
+
+vtt_ebufn_2
+~~~~~~~~~~~
+
+.. code-block:: sh
+
+   python -m vtt.compare ebufn_2 --ref sg13g2_ebufn_2 --corner typ,slow --committed
+
+.. rubric:: vtt_ebufn_2 against sg13g2_ebufn_2 at typ (tt, 1.2 V, 25 C)
+
+==========  ===========  ==============  ========
+Figure      vtt_ebufn_2  sg13g2_ebufn_2  Ours/kit
+==========  ===========  ==============  ========
+area um2    16.1         18.1            0.889
+leakage nW  0.172        0.236           0.726
+==========  ===========  ==============  ========
+
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                             Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+A to Z, combinational, positive_unate           cell_rise        smallest  0.0186   0.001    0.0554   0.0631  0.878
+A to Z, combinational, positive_unate           cell_rise        middle    0.3294   0.0648   0.294    0.351   0.839
+A to Z, combinational, positive_unate           cell_rise        largest   2.5074   0.3      1.01     1.26    0.807
+A to Z, combinational, positive_unate           rise_transition  smallest  0.0186   0.001    0.0162   0.0212  0.765
+A to Z, combinational, positive_unate           rise_transition  middle    0.3294   0.0648   0.227    0.278   0.817
+A to Z, combinational, positive_unate           rise_transition  largest   2.5074   0.3      1.02     1.23    0.83
+A to Z, combinational, positive_unate           cell_fall        smallest  0.0186   0.001    0.0687   0.0662  1.04
+A to Z, combinational, positive_unate           cell_fall        middle    0.3294   0.0648   0.296    0.305   0.97
+A to Z, combinational, positive_unate           cell_fall        largest   2.5074   0.3      0.957    0.994   0.962
+A to Z, combinational, positive_unate           fall_transition  smallest  0.0186   0.001    0.0171   0.0189  0.906
+A to Z, combinational, positive_unate           fall_transition  middle    0.3294   0.0648   0.212    0.194   1.09
+A to Z, combinational, positive_unate           fall_transition  largest   2.5074   0.3      0.944    0.848   1.11
+TE_B to Z, three_state_enable, negative_unate   cell_rise        smallest  0.0186   0.001    0.0998   0.0355  2.81
+TE_B to Z, three_state_enable, negative_unate   cell_rise        middle    0.3294   0.0648   0.351    0.332   1.06
+TE_B to Z, three_state_enable, negative_unate   cell_rise        largest   2.5074   0.3      1.11     1.69    0.655
+TE_B to Z, three_state_enable, negative_unate   rise_transition  smallest  0.0186   0.001    0.0162   0.021   0.769
+TE_B to Z, three_state_enable, negative_unate   rise_transition  middle    0.3294   0.0648   0.226    0.301   0.75
+TE_B to Z, three_state_enable, negative_unate   rise_transition  largest   2.5074   0.3      1.01     1.51    0.672
+TE_B to Z, three_state_enable, negative_unate   cell_fall        smallest  0.0186   0.001    0.0614   0.064   0.961
+TE_B to Z, three_state_enable, negative_unate   cell_fall        middle    0.3294   0.0648   0.293    0.365   0.803
+TE_B to Z, three_state_enable, negative_unate   cell_fall        largest   2.5074   0.3      0.953    1.32    0.721
+TE_B to Z, three_state_enable, negative_unate   fall_transition  smallest  0.0186   0.001    0.0178   0.0165  1.07
+TE_B to Z, three_state_enable, negative_unate   fall_transition  middle    0.3294   0.0648   0.213    0.192   1.11
+TE_B to Z, three_state_enable, negative_unate   fall_transition  largest   2.5074   0.3      0.945    0.843   1.12
+TE_B to Z, three_state_disable, positive_unate  cell_rise        smallest  0.0186   0.001    0.0219   0.0461  0.474
+TE_B to Z, three_state_disable, positive_unate  cell_rise        middle    0.3294   0.0648   0.0705   0.11    0.643
+TE_B to Z, three_state_disable, positive_unate  cell_rise        largest   2.5074   0.3      0.154    0.237   0.652
+TE_B to Z, three_state_disable, positive_unate  cell_fall        smallest  0.0186   0.001    0.0555   0.0276  2.01
+TE_B to Z, three_state_disable, positive_unate  cell_fall        middle    0.3294   0.0648   0.146    0.0319  4.57
+TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.5074   0.3      0.31     0.0956  3.25
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+
+A disable leaves the output floating, so its transition tables are not compared.
+
+.. rubric:: vtt_ebufn_2 against sg13g2_ebufn_2 at slow (ss, 1.08 V, 125 C)
+
+==========  ===========  ==============  ========
+Figure      vtt_ebufn_2  sg13g2_ebufn_2  Ours/kit
+==========  ===========  ==============  ========
+area um2    16.1         18.1            0.889
+leakage nW  0.972        0.932           1.04
+==========  ===========  ==============  ========
+
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                             Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+A to Z, combinational, positive_unate           cell_rise        smallest  0.0186   0.001    0.0879   0.0947  0.928
+A to Z, combinational, positive_unate           cell_rise        middle    0.3294   0.0648   0.437    0.523   0.837
+A to Z, combinational, positive_unate           cell_rise        largest   2.5074   0.3      1.56     1.91    0.82
+A to Z, combinational, positive_unate           rise_transition  smallest  0.0186   0.001    0.0258   0.0326  0.792
+A to Z, combinational, positive_unate           rise_transition  middle    0.3294   0.0648   0.351    0.43    0.816
+A to Z, combinational, positive_unate           rise_transition  largest   2.5074   0.3      1.57     1.9     0.828
+A to Z, combinational, positive_unate           cell_fall        smallest  0.0186   0.001    0.107    0.0984  1.09
+A to Z, combinational, positive_unate           cell_fall        middle    0.3294   0.0648   0.464    0.457   1.02
+A to Z, combinational, positive_unate           cell_fall        largest   2.5074   0.3      1.58     1.54    1.02
+A to Z, combinational, positive_unate           fall_transition  smallest  0.0186   0.001    0.0276   0.0296  0.934
+A to Z, combinational, positive_unate           fall_transition  middle    0.3294   0.0648   0.354    0.315   1.13
+A to Z, combinational, positive_unate           fall_transition  largest   2.5074   0.3      1.59     1.38    1.15
+TE_B to Z, three_state_enable, negative_unate   cell_rise        smallest  0.0186   0.001    0.159    0.0512  3.1
+TE_B to Z, three_state_enable, negative_unate   cell_rise        middle    0.3294   0.0648   0.523    0.474   1.1
+TE_B to Z, three_state_enable, negative_unate   cell_rise        largest   2.5074   0.3      1.7      2.36    0.722
+TE_B to Z, three_state_enable, negative_unate   rise_transition  smallest  0.0186   0.001    0.0257   0.0321  0.8
+TE_B to Z, three_state_enable, negative_unate   rise_transition  middle    0.3294   0.0648   0.35     0.442   0.793
+TE_B to Z, three_state_enable, negative_unate   rise_transition  largest   2.5074   0.3      1.57     2.11    0.743
+TE_B to Z, three_state_enable, negative_unate   cell_fall        smallest  0.0186   0.001    0.0966   0.0982  0.983
+TE_B to Z, three_state_enable, negative_unate   cell_fall        middle    0.3294   0.0648   0.455    0.6     0.758
+TE_B to Z, three_state_enable, negative_unate   cell_fall        largest   2.5074   0.3      1.56     2.25    0.694
+TE_B to Z, three_state_enable, negative_unate   fall_transition  smallest  0.0186   0.001    0.0288   0.0263  1.09
+TE_B to Z, three_state_enable, negative_unate   fall_transition  middle    0.3294   0.0648   0.355    0.314   1.13
+TE_B to Z, three_state_enable, negative_unate   fall_transition  largest   2.5074   0.3      1.59     1.38    1.15
+TE_B to Z, three_state_disable, positive_unate  cell_rise        smallest  0.0186   0.001    0.0305   0.0676  0.452
+TE_B to Z, three_state_disable, positive_unate  cell_rise        middle    0.3294   0.0648   0.102    0.156   0.653
+TE_B to Z, three_state_disable, positive_unate  cell_rise        largest   2.5074   0.3      0.242    0.343   0.707
+TE_B to Z, three_state_disable, positive_unate  cell_fall        smallest  0.0186   0.001    0.0849   0.0401  2.12
+TE_B to Z, three_state_disable, positive_unate  cell_fall        middle    0.3294   0.0648   0.205    0.0401  5.1
+TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.5074   0.3      0.49     0.0401  12.2
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+
+A disable leaves the output floating, so its transition tables are not compared.
+
+vtt_ebufnft_2
+~~~~~~~~~~~~~
+
+.. code-block:: sh
+
+   python -m vtt.compare ebufnft_2 --ref sg13g2_ebufn_2 --corner typ,slow --committed
+
+.. rubric:: vtt_ebufnft_2 against sg13g2_ebufn_2 at typ (tt, 1.2 V, 25 C)
+
+==========  =============  ==============  ========
+Figure      vtt_ebufnft_2  sg13g2_ebufn_2  Ours/kit
+==========  =============  ==============  ========
+area um2    58.1           18.1            3.2
+leakage nW  0.302          0.236           1.28
+==========  =============  ==============  ========
+
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                             Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+A to Z, combinational, positive_unate           cell_rise        smallest  0.0186   0.001    0.137    0.0631  2.16
+A to Z, combinational, positive_unate           cell_rise        middle    0.3294   0.0648   0.399    0.351   1.14
+A to Z, combinational, positive_unate           cell_rise        largest   2.5074   0.3      1.23     1.26    0.977
+A to Z, combinational, positive_unate           rise_transition  smallest  0.0186   0.001    0.0476   0.0212  2.24
+A to Z, combinational, positive_unate           rise_transition  middle    0.3294   0.0648   0.259    0.278   0.931
+A to Z, combinational, positive_unate           rise_transition  largest   2.5074   0.3      1.05     1.23    0.855
+A to Z, combinational, positive_unate           cell_fall        smallest  0.0186   0.001    0.102    0.0662  1.54
+A to Z, combinational, positive_unate           cell_fall        middle    0.3294   0.0648   0.327    0.305   1.07
+A to Z, combinational, positive_unate           cell_fall        largest   2.5074   0.3      0.986    0.994   0.992
+A to Z, combinational, positive_unate           fall_transition  smallest  0.0186   0.001    0.0403   0.0189  2.14
+A to Z, combinational, positive_unate           fall_transition  middle    0.3294   0.0648   0.218    0.194   1.12
+A to Z, combinational, positive_unate           fall_transition  largest   2.5074   0.3      0.859    0.848   1.01
+TE_B to Z, three_state_enable, negative_unate   cell_rise        smallest  0.0186   0.001    0.179    0.0355  5.04
+TE_B to Z, three_state_enable, negative_unate   cell_rise        middle    0.3294   0.0648   0.434    0.332   1.31
+TE_B to Z, three_state_enable, negative_unate   cell_rise        largest   2.5074   0.3      1.2      1.69    0.709
+TE_B to Z, three_state_enable, negative_unate   rise_transition  smallest  0.0186   0.001    0.0484   0.021   2.3
+TE_B to Z, three_state_enable, negative_unate   rise_transition  middle    0.3294   0.0648   0.259    0.301   0.859
+TE_B to Z, three_state_enable, negative_unate   rise_transition  largest   2.5074   0.3      1.05     1.51    0.692
+TE_B to Z, three_state_enable, negative_unate   cell_fall        smallest  0.0186   0.001    0.0966   0.064   1.51
+TE_B to Z, three_state_enable, negative_unate   cell_fall        middle    0.3294   0.0648   0.326    0.365   0.894
+TE_B to Z, three_state_enable, negative_unate   cell_fall        largest   2.5074   0.3      0.99     1.32    0.749
+TE_B to Z, three_state_enable, negative_unate   fall_transition  smallest  0.0186   0.001    0.0321   0.0165  1.94
+TE_B to Z, three_state_enable, negative_unate   fall_transition  middle    0.3294   0.0648   0.206    0.192   1.07
+TE_B to Z, three_state_enable, negative_unate   fall_transition  largest   2.5074   0.3      0.843    0.843   1
+TE_B to Z, three_state_disable, positive_unate  cell_rise        smallest  0.0186   0.001    0.0339   0.0461  0.736
+TE_B to Z, three_state_disable, positive_unate  cell_rise        middle    0.3294   0.0648   0.112    0.11    1.02
+TE_B to Z, three_state_disable, positive_unate  cell_rise        largest   2.5074   0.3      0.282    0.237   1.19
+TE_B to Z, three_state_disable, positive_unate  cell_fall        smallest  0.0186   0.001    0.0708   0.0276  2.57
+TE_B to Z, three_state_disable, positive_unate  cell_fall        middle    0.3294   0.0648   0.163    0.0319  5.11
+TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.5074   0.3      0.339    0.0956  3.55
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+
+A disable leaves the output floating, so its transition tables are not compared.
+
+.. rubric:: vtt_ebufnft_2 against sg13g2_ebufn_2 at slow (ss, 1.08 V, 125 C)
+
+==========  =============  ==============  ========
+Figure      vtt_ebufnft_2  sg13g2_ebufn_2  Ours/kit
+==========  =============  ==============  ========
+area um2    58.1           18.1            3.2
+leakage nW  1.49           0.932           1.6
+==========  =============  ==============  ========
+
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+Arc                                             Table            Point     Slew ns  Load pF  Ours ns  Kit ns  Ours/kit
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+A to Z, combinational, positive_unate           cell_rise        smallest  0.0186   0.001    0.221    0.0947  2.34
+A to Z, combinational, positive_unate           cell_rise        middle    0.3294   0.0648   0.589    0.523   1.13
+A to Z, combinational, positive_unate           cell_rise        largest   2.5074   0.3      1.87     1.91    0.982
+A to Z, combinational, positive_unate           rise_transition  smallest  0.0186   0.001    0.0735   0.0326  2.25
+A to Z, combinational, positive_unate           rise_transition  middle    0.3294   0.0648   0.4      0.43    0.932
+A to Z, combinational, positive_unate           rise_transition  largest   2.5074   0.3      1.62     1.9     0.853
+A to Z, combinational, positive_unate           cell_fall        smallest  0.0186   0.001    0.16     0.0984  1.62
+A to Z, combinational, positive_unate           cell_fall        middle    0.3294   0.0648   0.498    0.457   1.09
+A to Z, combinational, positive_unate           cell_fall        largest   2.5074   0.3      1.59     1.54    1.03
+A to Z, combinational, positive_unate           fall_transition  smallest  0.0186   0.001    0.063    0.0296  2.13
+A to Z, combinational, positive_unate           fall_transition  middle    0.3294   0.0648   0.356    0.315   1.13
+A to Z, combinational, positive_unate           fall_transition  largest   2.5074   0.3      1.41     1.38    1.02
+TE_B to Z, three_state_enable, negative_unate   cell_rise        smallest  0.0186   0.001    0.289    0.0512  5.64
+TE_B to Z, three_state_enable, negative_unate   cell_rise        middle    0.3294   0.0648   0.659    0.474   1.39
+TE_B to Z, three_state_enable, negative_unate   cell_rise        largest   2.5074   0.3      1.84     2.36    0.782
+TE_B to Z, three_state_enable, negative_unate   rise_transition  smallest  0.0186   0.001    0.0749   0.0321  2.33
+TE_B to Z, three_state_enable, negative_unate   rise_transition  middle    0.3294   0.0648   0.4      0.442   0.907
+TE_B to Z, three_state_enable, negative_unate   rise_transition  largest   2.5074   0.3      1.62     2.11    0.767
+TE_B to Z, three_state_enable, negative_unate   cell_fall        smallest  0.0186   0.001    0.152    0.0982  1.54
+TE_B to Z, three_state_enable, negative_unate   cell_fall        middle    0.3294   0.0648   0.488    0.6     0.814
+TE_B to Z, three_state_enable, negative_unate   cell_fall        largest   2.5074   0.3      1.57     2.25    0.699
+TE_B to Z, three_state_enable, negative_unate   fall_transition  smallest  0.0186   0.001    0.0506   0.0263  1.92
+TE_B to Z, three_state_enable, negative_unate   fall_transition  middle    0.3294   0.0648   0.336    0.314   1.07
+TE_B to Z, three_state_enable, negative_unate   fall_transition  largest   2.5074   0.3      1.39     1.38    1.01
+TE_B to Z, three_state_disable, positive_unate  cell_rise        smallest  0.0186   0.001    0.0492   0.0676  0.729
+TE_B to Z, three_state_disable, positive_unate  cell_rise        middle    0.3294   0.0648   0.153    0.156   0.981
+TE_B to Z, three_state_disable, positive_unate  cell_rise        largest   2.5074   0.3      0.407    0.343   1.19
+TE_B to Z, three_state_disable, positive_unate  cell_fall        smallest  0.0186   0.001    0.106    0.0401  2.65
+TE_B to Z, three_state_disable, positive_unate  cell_fall        middle    0.3294   0.0648   0.229    0.0401  5.72
+TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.5074   0.3      0.529    0.0401  13.2
+==============================================  ===============  ========  =======  =======  =======  ======  ========
+
+A disable leaves the output floating, so its transition tables are not compared.

@@ -1,0 +1,82 @@
+/* A small library in our style: the load index is the load outside the cell. */
+library (ours_small) {
+  leakage_power_unit : "1nW";
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3");
+    index_2 ("0.001, 0.101");
+  }
+  lu_table_template (delay_2) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1, 0.3");
+  }
+  cell (vtt_driver) {
+    cell_leakage_power : 0.4;
+    pin (A) {
+      direction : input;
+    }
+    pin (TE_B) {
+      direction : input;
+    }
+    pin (Z) {
+      direction : output;
+      three_state : "TE_B";
+      capacitance : 0.002;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.001, 0.101");
+          values ("2, 4", "6, 8");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.001, 0.101");
+          values ("10, 12", "14, 16");
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_2) {
+          index_1 ("0.1, 0.3");
+          values ("1, 3");
+        }
+        rise_transition (delay_2) {
+          index_1 ("0.1, 0.3");
+          values ("0, 0");
+        }
+      }
+    }
+  }
+  cell (vtt_mux) {
+    cell_leakage_power : 0.05;
+    pin (A0) {
+      direction : input;
+    }
+    pin (A1) {
+      direction : input;
+    }
+    pin (S) {
+      direction : input;
+    }
+    pin (X) {
+      direction : output;
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A0&A1";
+        cell_rise (delay_2x2) {
+          values ("2, 2", "2, 2");
+        }
+      }
+    }
+  }
+}

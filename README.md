@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two co
 
 ```
 make cells     # every cell's GDS, LEF and extracted netlist, in parallel
-make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, then signoff run
+make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, the kit comparison, then signoff run
 ```
 
 `make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`.
@@ -21,6 +21,13 @@ Liberty comes from our own ngspice runs on the extracted netlists, and the Veril
 make liberty CORNER=slow   # build/liberty/vtt_slow.lib; with no CORNER, typ and slow
 make verilog               # build/verilog/vtt_NAME.v
 make views                 # copies LEF, Liberty and Verilog into lef/, liberty/ and verilog/
+```
+
+`python -m vtt.compare` puts a cell beside the kit's nearest cell, with area, delay and output slew at three table points, and leakage, each as a ratio ours over kit. The "Comparison with the kit" document explains how it reads both libraries and holds the tables for every drawn cell that has a kit match:
+
+```
+python -m vtt.compare ebufn_2 --ref sg13g2_ebufn_2 --corner typ,slow
+make compare               # every drawn cell with a kit match, typ and slow
 ```
 
 Sign-off fails when a committed view differs from a fresh build. The three-state drivers `vtt_ebufn_2` and `vtt_ebufnft_2` have their enable and disable arcs in the Liberty and a `bufif0` in their Verilog models, and the "Characterisation" document says what a disable delay means for them.
@@ -59,9 +66,9 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, and the model writer `verilog` |
+| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, the model writer `verilog`, and the kit comparison `compare` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2` and its sizing study |
+| `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2`, its sizing study, and the comparison with the kit |
 | `tools/` | the install and stage scripts of `make test`, `abutment_arrays.py` for the driver's arrays (`make abutment`), and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
