@@ -18,6 +18,7 @@ FIGURES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # A disable leaves the output floating, so it has no output edge and its transition tables are not
 # compared. Ours are zeros by design and the kit's repeat the delay.
 DISABLE_FIGURES = ("cell_rise", "cell_fall")
+
 POINTS = (("smallest", SLEWS[0], LOADS[0]),
           ("middle", SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2]),
           ("largest", SLEWS[-1], LOADS[-1]))
@@ -78,7 +79,8 @@ def kit_liberty(corner):
         raise CompareError(f"corner {corner.name} has process {corner.process}, which has no kit Liberty")
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temperature = f"{corner.temp:g}".replace("-", "m")
-    return ngspice.kit_path(*KIT_CELLS, "lib", f"sg13g2_stdcell_{PROCESSES[corner.process]}_{volts}V_{temperature}C.lib")
+    name = f"sg13g2_stdcell_{PROCESSES[corner.process]}_{volts}V_{temperature}C.lib"
+    return ngspice.kit_path(*KIT_CELLS, "lib", name)
 
 
 def kit_lef():
