@@ -42,7 +42,8 @@ verilog:
 
 # Each drawn cell with a kit match beside that kit cell, on the views just built
 compare:
-	@for cell in inv_1 mux2_1 ebufn_2 ebufnft_2; do $(PYTHON) -m vtt.compare $$cell --corner typ,slow || exit 1; done
+	@cells="$$($(PYTHON) -m vtt.compare --list)" && for cell in $$cells; do \
+		$(PYTHON) -m vtt.compare $$cell --corner typ,slow || exit 1; done
 
 views:
 	mkdir -p lef liberty verilog

@@ -5,7 +5,7 @@ import pytest
 from pytest import approx
 
 from conftest import CASES, ROOT, needs
-from vtt import BenchError, arcs, char, decks, liberty, library, logic, measure, ngspice, spice
+from vtt import BenchError, arcs, char, compare, decks, liberty, library, logic, measure, ngspice, spice
 from vtt.arcs import Arc, CharError, Switch
 from vtt.library import CellInfo
 from vtt.logic import LogicError, Output
@@ -266,7 +266,7 @@ def test_a_missing_or_garbled_lef_fails(tmp_path, text):
 
 
 def test_the_index_is_the_kits():
-    path = ngspice.kit_path("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    path = compare.kit_liberty(ngspice.corners()["typ"])
     template = liberty.read(path).child("lu_table_template", "TIMING_DELAY_7x7ds1")
     assert liberty.numbers(template.complex["index_1"][0])[0] == list(decks.SLEWS)
     assert liberty.numbers(template.complex["index_2"][0])[0] == list(decks.LOADS)

@@ -229,6 +229,21 @@ def test_the_driver_at_the_smallest_point_of_both_libraries(capsys):
     assert first.ours == (approx(liberty.table(rise.child("cell_rise"))[2][0][0], abs=1e-9), False)
 
 
+def test_the_list_holds_the_drawn_cells_with_a_kit_match(capsys):
+    assert compare.main(["--list"]) == 0
+    listed = capsys.readouterr().out.split()
+    assert {"inv_1", "mux2_1", "ebufn_2", "ebufnft_2", "fill_1"} <= set(listed)
+    assert "tap_1" not in listed
+
+
+def test_a_cell_without_arcs_prints_no_arc_table():
+    ours, kit = sides(ours="vtt_driver", kit="kit_driver")
+    ours.arcs.clear()
+    kit.arcs.clear()
+    text = compare.report(ours, kit, compare.figures(ours, kit, POINT), TYPICAL)
+    assert text.endswith("Neither cell has a timing arc.\n") and "Slew ns" not in text
+
+
 def test_a_kit_cell_that_does_not_exist_fails(capsys):
     assert compare.main(["ebufn_2", "--ref", "sg13g2_nothing", "--corner", "typ", "--committed"]) == 2
     assert "no cell sg13g2_nothing" in capsys.readouterr().err

@@ -6,7 +6,7 @@ import bisect
 import sys
 from dataclasses import dataclass, field
 
-from vtt import ROOT, BenchError, full_name, library, liberty, logic, ngspice
+from vtt import ROOT, BenchError, full_name, library, liberty, logic, ngspice, short_name
 from vtt.decks import LOADS, SLEWS
 from vtt.lef import LefError, size
 
@@ -326,6 +326,8 @@ def report(ours, kit, found, corner):
         beyond_any = beyond_any or ours_beyond or kit_beyond
         rows.append([figure.key.label(when), figure.table, figure.point, f"{figure.slew:g}", f"{figure.load:g}",
                      ours_text, kit_text, _ratio_text(figure.ours, figure.kit)])
+    if not rows:
+        return "\n".join(lines + ["", "Neither cell has a timing arc."]) + "\n"
     lines += ["", _simple_table(["Arc", "Table", "Point", "Slew ns", "Load pF", "Ours ns", "Kit ns", "Ours/kit"], rows)]
     if any(figure.key.kind == "three_state_disable" for figure in found):
         lines += ["", "A disable leaves the output floating, so its transition tables are not compared."]
@@ -337,12 +339,18 @@ def report(ours, kit, found, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vtt.compare", description=__doc__)
-    parser.add_argument("cell")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--list", action="store_true", help="print the drawn cells that have a kit match, and stop")
     parser.add_argument("--ref", help="the kit cell (default: the cell's kit entry in cells/library.yaml)")
     parser.add_argument("--corner", default="typ,slow", help="corners, comma-separated (default typ,slow)")
     parser.add_argument("--committed", action="store_true",
                         help="read the committed lef/ and liberty/ in place of build/")
     args = parser.parse_args(argv)
+    if args.list:
+        print(" ".join(short_name(info.name) for info in library.load().values() if info.drawn and info.kit))
+        return 0
+    if args.cell is None:
+        parser.error("name a cell, or give --list")
     folders = (ROOT / "lef", ROOT / "liberty") if args.committed else (BUILD / "lef", BUILD / "liberty")
     try:
         reference = args.ref or nearest_kit_cell(args.cell)
