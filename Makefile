@@ -12,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells abutment liberty verilog compare views study install unit signoff test clean
+.PHONY: all cells abutment liberty verilog compare block views study install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -45,6 +45,10 @@ compare:
 	@cells="$$($(PYTHON) -m vtt.compare --list)" && for cell in $$cells; do \
 		$(PYTHON) -m vtt.compare $$cell --corner typ,slow || exit 1; done
 
+# block/bus.v placed and routed with OpenROAD-flow-scripts on the views in build/
+block:
+	$(PYTHON) -m vtt.block --jobs $(JOBS)
+
 views:
 	mkdir -p lef liberty verilog
 	cp build/lef/*.lef lef/
@@ -73,6 +77,7 @@ test:
 	@bash tools/stage.sh liberty $(MAKE) --no-print-directory liberty CORNER="typ slow"
 	@bash tools/stage.sh verilog $(MAKE) --no-print-directory verilog
 	@bash tools/stage.sh compare $(MAKE) --no-print-directory compare
+	@bash tools/stage.sh block $(MAKE) --no-print-directory block
 	@bash tools/stage.sh pending cat signoff/pending
 	@bash tools/stage.sh signoff signoff run $(CONFIG)
 

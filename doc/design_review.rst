@@ -29,8 +29,11 @@ First review
      - ``vtt_ebufnft_2`` is drawn on ``vtt_site_2h`` with its island from 0.90 to 5.82 um
        (``vtt.frame``), and ``tests/test_layout.py`` checks the island's clearances in the
        frame. Sign-off's abutment check lays the driver above and below a copy of itself and
-       beside every other cell in each flip, through the kit's deck, and passes. The routed
-       block with drivers in adjacent rows comes with ``make block``.
+       beside every other cell in each flip, through the kit's deck, and passes. In the
+       routed block of ``make block`` four drivers sit in two adjacent double-height rows,
+       stacked across their shared VSS edge, and sign-off's DRC and LVS of the block pass
+       (the document "The routed block"). ``python -m vtt.placement`` fails the block if no
+       stacked pair is found.
    * - 2
      - ``[[rebuilt]]`` compared each committed view with itself, because the generators
        wrote into ``lef/``. A stale committed LEF passed.
@@ -75,13 +78,15 @@ First review
      - high
      - Our own Yosys script maps the tree with ``muxcover`` and a techmap, and hands the
        netlist to the flow through ``SYNTH_NETLIST_FILES``.
-     - Comes with ``make block`` and a test that the netlist holds only library cells.
+     - ``make block`` synthesises with ``block/synth.ys``. ``python -m vtt.synth`` stops on
+       any cell that is not in the library, and ``tests/test_synth.py`` runs it and proves
+       the netlist equal to the RTL over every input vector in Icarus Verilog.
    * - 7
      - The flow's synthesis runs ``check -assert``, which rejects a net with four
        three-state drivers.
      - high
      - As in 6.
-     - Comes with ``make block``.
+     - ``make block`` in every CI run, whose netlist has four drivers on ``bus``.
    * - 8
      - ``make cells`` did not extract, so a bench had no netlist on a fresh checkout and
        read a stale one after a layout edit.
@@ -109,8 +114,9 @@ First review
      - medium
      - ``vtt_tap_1`` is also the endcap, and the distance keeps every active within 20 um
        of a tie. Sign-off runs the kit's full deck, latch-up rules on, on the routed block.
-     - Sign-off's DRC places each cell between taps now. The routed block comes with
-       ``make block``.
+     - Sign-off's DRC places each cell between taps, and its DRC of the routed block, with
+       ``vtt_tap_1`` as tap and endcap at ``tapcell -distance 18``, passes with the latch-up
+       rules on.
 
 Second review
 -------------
@@ -137,8 +143,10 @@ simulated. The numbers are those of "Design review of the VTT plan".
      - ``vtt_ebufnft_2`` carries both strips, each tied by an n-tap under the middle rail,
        and sign-off's DRC and abutment checks pass on it. The arrays of driver, inv_1, driver
        and driver, fill_1, driver are judged as "Well continuity around the failsafe
-       drivers" in the template document says. ``vtt_ebufnft_4`` is listed under
-       ``cell:vtt_ebufnft_4``.
+       drivers" in the template document says. In the routed block a ``vtt_inv_1`` stands
+       between two facing islands in each double-height row, and sign-off's DRC and LVS of
+       the block pass. ``vtt_ebufnft_4`` is listed
+       under ``cell:vtt_ebufnft_4``.
    * - 12
      - With VDD off and the bus at 1.44 V, MN1, MN3, MN5, MP4, MP5 and MP6 hold 1.44 V
        across their oxide at DC, over the 1.32 V limit, and no sizing changes it.

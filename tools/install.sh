@@ -16,7 +16,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # EDA tools of the machine image
-for command in magic netgen klayout ngspice signoff; do
+for command in magic netgen klayout ngspice yosys openroad signoff; do
   if ! command -v "$command" >/dev/null 2>&1; then
     echo "install: $command is not on PATH; the library needs the machine's EDA tools" >&2
     exit 1
@@ -24,6 +24,10 @@ for command in magic netgen klayout ngspice signoff; do
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
   echo "install: the ihp-sg13g2 kit is not under \$PDK_ROOT" >&2
+  exit 1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -d "$FLOW_HOME/platforms/ihp-sg13g2" ]; then
+  echo "install: OpenROAD-flow-scripts with the ihp-sg13g2 platform is not under \$FLOW_HOME" >&2
   exit 1
 fi
 

@@ -1,0 +1,191 @@
+The routed block
+================
+
+The block in ``block/bus.v`` is where our cells meet a real placer and router. It is a
+one-bit bus with four sources. Each source picks one of four data bits through a tree of
+three ``vtt_mux2_1`` and drives the shared bus through its own failsafe driver while its
+enable is high. The enables are meant to be one-hot. A ``vtt_ebufn_2`` drives a second,
+local bus with the value of source 0, so that every drawn row cell appears in the block.
+The inverters on the drivers' TE_B pins come from synthesis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Use
+   * - ``data[3:0]``
+     - input
+     - the four bits that every source picks from
+   * - ``select[7:0]``
+     - input
+     - two select bits per source, ``select[2i+1:2i]`` for source i
+   * - ``enable[3:0]``
+     - input
+     - source i drives ``bus`` while ``enable[i]`` is high
+   * - ``local_enable``
+     - input
+     - the ``vtt_ebufn_2`` drives ``local_bus`` while it is high
+   * - ``bus``, ``local_bus``
+     - inout
+     - the two three-state nets
+
+The architecture names two ``vtt_ebufnft_4`` among the four drivers and ``vtt_mux2i_1``
+in the tree. Neither is drawn yet, so drivers 2 and 3 are ``vtt_ebufnft_2`` and the tree is
+all ``vtt_mux2_1``. Each is swapped in when it is drawn, and both stand in
+``signoff/pending`` as cells until then.
+
+Running it
+----------
+
+``make block`` runs ``python -m vtt.block`` after ``make cells`` and ``make liberty``. It
+checks that the LEF and GDS of every drawn cell, the site LEF and both Liberty corners are
+in ``build/``, and stops before the flow with the list of what is missing. It then
+assembles the platform, synthesises, runs OpenROAD-flow-scripts in one ``make`` call, prints
+the time of each flow step from the flow's own logs, copies ``6_final.odb``, ``.gds``,
+``.def`` and ``.v`` to ``build/block/``, and prints the placement report described below.
+Sign-off's ``[routed]`` points at ``build/block/6_final.odb`` and ``6_final.gds``.
+
+Synthesis
+---------
+
+The flow's own synthesis cannot take this block. ABC aborts on a library with no two-input
+gate, and the flow's ``check -assert`` rejects a net with four three-state drivers
+(findings 6 and 7 of "Design review of the VTT plan"). Our script ``block/synth.ys`` reads
+the Liberty cells as black boxes, maps the tree with ``muxcover`` and the techmap in
+``block/techmap.v`` onto ``vtt_mux2_1`` and ``vtt_inv_1``, keeps the drivers as the RTL
+instantiates them, and writes ``build/block/bus_synth.v``, which the flow takes through
+``SYNTH_NETLIST_FILES``. It runs ``check`` without ``-assert``, so the four drivers on
+``bus`` are reported as conflicting drivers and the run goes on.
+
+``python -m vtt.synth`` runs the script and stops if the netlist holds any cell that is
+not in ``cells/library.yaml`` and in the Liberty that the script read, or a line that it
+cannot read. ``tests/test_synth.py`` runs it and compares the netlist with the RTL in
+Icarus Verilog over all 131072 input vectors, ``bus`` and ``local_bus`` compared with
+``===``, so that a floating or contended bus must match too. A copy of the netlist with the
+inputs of one mux swapped (``tests/cases/bus_netlist_swapped.patch``) must fail that
+comparison.
+
+Platform
+--------
+
+The platform folder ``build/block/platform`` is put together on every run. Nothing of the
+stock platform is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - From
+     - Files
+   * - ``$FLOW_HOME/platforms/ihp-sg13g2``
+     - the technology LEF, ``setRC.tcl``, ``fastroute.tcl``, ``rcx_patterns.rules``, and the
+       KLayout technology and layer files
+   * - ``block/platform``
+     - ``config.mk``, ``make_tracks.tcl``, ``tapcell.tcl`` and ``pdn.tcl``
+   * - ``build/``
+     - our LEF with the sites, both Liberty corners, and the GDS of every drawn cell
+
+``PLATFORM`` stays ``ihp-sg13g2`` with ``PLATFORM_DIR`` on our folder, because the flow
+looks for the GDS layer map under the stock platform's name. Tracks follow the template,
+horizontal layers on the 0.42 um Metal1 pitch and vertical ones on the Metal2 pin grid at
+0.24 + 0.48 k. Routing uses Metal2 to Metal4.
+
+Floorplan and placement
+-----------------------
+
+The core is set by a utilisation of 55 percent with a margin of 6.72 um, which is both a
+whole number of sites and one double row, so that the core starts on a VSS edge for both
+row sets. ``ADDITIONAL_SITES`` adds ``vtt_site_2h``. ``tap_1`` is the tap and the endcap,
+with ``tapcell -distance 18``. That puts a tap every 36 um in a row, staggered between
+rows, and an endcap at both ends of every single-height row. The endcaps also keep the
+double-height rows clear at their ends. Sign-off's DRC of the routed block runs the kit's
+latch-up rules, and it passes.
+
+The drivers are placed by ``block/floorplan.tcl``, which the flow runs after the floorplan
+and before the taps. ``driver_0`` and ``driver_2`` go into the lowest double-height row,
+four sites in from the core's left edge, with a gap of 1.44 um between them, and
+``driver_1`` and ``driver_3`` go directly above them in the next double-height row,
+mirrored across the shared VSS edge as that row is. The right-hand driver of each row is
+mirrored in y, so the two islands face each other across the gap. The inverter on
+``driver_0``'s TE_B is placed in the lower gap. All five are FIRM, so neither the placer
+nor ``tapcell`` moves them. This gives the arrangements of second review case 11 and of
+finding 1 in the routed block: drivers stacked across VSS, a row cell between two islands,
+and row cells beside drivers, whose NWell must reach a tap through the drivers' side
+strips.
+
+``python -m vtt.placement`` reads ``6_final.def`` and exits with an error if the block lacks
+a stacked pair of drivers, a driver with a row cell against its side, or a row cell between
+two drivers. ``make block`` ends with it.
+
+Power grid
+----------
+
+The rails are the cells' own Metal1 rails, extended by ``-followpins`` to a ring of Metal4
+and Metal5 in the core margin, and the ring carries the block's VDD and VSS pins. No strap
+crosses the core. Our cells wire in Metal2, pins included, and a via stack from a Metal1
+rail to a strap above it lands on whatever Metal2 the cell has there. In the first run a
+Metal4 strap at x = 21.6 um put its stack on the Z pin of ``driver_2``, and sign-off's LVS
+of the block found ``bus`` shorted to VDD. KLayout's DRC passed that layout, since a short
+is no spacing fault. The fault ``pdn_straps_in_core`` puts such straps back into a copy and
+must fail ``routed``.
+
+Where the flow needed changing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Flow step
+     - What we do and why
+   * - ``eliminate_dead_logic`` in the floorplan
+     - It keeps one driver of a net and removed the other three bus drivers with the mux
+       trees behind them. ``block/keep.tcl`` marks every cell dont_touch before it, and
+       ``block/floorplan.tcl`` clears the mark again, because the power grid's global
+       connections skip a dont_touch cell.
+   * - ``repair_design`` after placement
+     - It stops without a buffer (RSZ-0022), and the library has none until ``buf_2`` is
+       drawn. ``block/resize.tcl`` replaces it with a report of slew, capacitance and fanout
+       violations, which is empty.
+   * - clock tree synthesis
+     - The block is timed against a virtual clock and has no clock net, and
+       ``clock_tree_synthesis`` stops without a buffer (RSZ-0110). ``block/cts.tcl``
+       replaces it with a check that no clock has a source.
+   * - antenna repair
+     - Skipped, as no cell of the library is an antenna diode. Sign-off does not check
+       antennas either.
+   * - port buffering, tie repair, timing-driven placement
+     - Off, since each would insert a buffer or a kit tie cell.
+
+Results
+-------
+
+These figures come from ``taskset -c 0,1 make block JOBS=2`` on the views of the commit
+that added the block, and ``signoff run signoff/vtt.toml --only routed`` after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - die
+     - 42.55 um by 42.55 um
+   * - core utilisation, all cells but fill over the rows
+     - 68.1 percent
+   * - cells
+     - 12 ``vtt_mux2_1``, 5 ``vtt_inv_1``, 4 ``vtt_ebufnft_2``, 1 ``vtt_ebufn_2``,
+       19 ``vtt_tap_1``, 153 ``vtt_fill_1``
+   * - longest path, ``select[0]`` to ``bus`` at typ
+     - 0.75 ns after the 1 ns input delay, with 50 fF on the port
+   * - flow steps
+     - synth 0.9 s, floorplan 2.1 s, place 2.7 s, cts 0.6 s, route 22.2 s, finish 6.7 s
+   * - ``make block`` in all
+     - 70 s, most of it the flow's own make work between steps
+   * - sign-off ``routed``
+     - DRC clean in the kit's deck, LVS 258 devices match, every drawn cell used as drawn
+
+The path delay is the flow's own report at typ and is not signed off. Sign-off checks the
+block's layout only, and says that timing, antennas and density are left out.

@@ -2,7 +2,7 @@
 
 VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
-Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` is a double-height cell whose PMOS stand on a floating NWell island, drawn on the island frame of `vtt.frame` and described in the "vtt_ebufnft_2" document, and sized in the "Sizing of vtt_ebufnft_2" document. The routed block comes with later work. `signoff/pending` lists every part that is not built yet.
+Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` is a double-height cell whose PMOS stand on a floating NWell island, drawn on the island frame of `vtt.frame` and described in the "vtt_ebufnft_2" document, and sized in the "Sizing of vtt_ebufnft_2" document. A small block of failsafe drivers and a mux tree is placed and routed with OpenROAD, as the document "The routed block" describes. `signoff/pending` lists every part that is not built yet.
 
 ## Setting up and running
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two co
 
 ```
 make cells     # every cell's GDS, LEF and extracted netlist, in parallel
-make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, the kit comparison, then signoff run
+make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, the kit comparison, the block, then signoff run
 ```
 
 `make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`.
@@ -52,6 +52,18 @@ The failsafe bench with `--bus 1.32` is the unpowered case, the highest bus leve
 
 `--corner` picks a corner from the locked limits, and `--schematic` simulates the CDL in place of the extracted netlist. For studies, `--temp` and `--process` change the corner's temperature or process, as in `--corner typ --process ff --temp 125`. Sign-off sets its own corner and refuses them. `--kit` runs a bench on one of the kit's standard cells, read from the kit's CDL where it lies under `$PDK_ROOT`, so that `python -m vtt.sim sg13g2_ebufn_2 --kit --bench failsafe` puts the kit's leak beside ours. A netlist older than its GDS or schematic is extracted again, and a GDS older than its layout source is refused.
 
+## The routed block
+
+`make block` synthesises `block/bus.v`, four `vtt_ebufnft_2` on one bus behind mux trees and a `vtt_ebufn_2` on a local bus, with our own Yosys script, and places and routes it with OpenROAD-flow-scripts on a platform that it assembles under `build/block/platform` from the kit's platform in `$FLOW_HOME` and our views in `build/`. It needs `make cells` and `make liberty` first and stops with a list of the missing views otherwise. The result is `build/block/6_final.odb` and `.gds`, which sign-off's `routed` check runs through the kit's DRC deck and LVS.
+
+```
+make block                 # prints each flow step's time, the cells used and the driver arrangements
+python -m vtt.synth        # the netlist alone, checked to hold only library cells
+python -m vtt.placement    # the arrangements of drivers and row cells in build/block/6_final.def
+```
+
+The drivers are placed by a script so that two stand in adjacent double-height rows and a row cell stands between two islands. The flow has no buffer to insert and no clock to build, and the document says which of its steps are replaced and why.
+
 ## Sign-off
 
 The library is judged by `signoff`, a tool installed on the machine and not part of this repository. `make test` ends with `signoff run signoff/vtt.toml`, whose last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints before the run.
@@ -66,9 +78,10 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, the model writer `verilog`, and the kit comparison `compare` |
+| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, the model writer `verilog`, the kit comparison `compare`, and the block's flow `block` with its synthesis check `synth` and placement check `placement` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `block/` | the block's RTL, Yosys script and techmap, flow configuration, hooks and platform sources |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2`, its sizing study, and the comparison with the kit |
+| `doc/` | the template, the design review table, notes on the cells, the layout of `vtt_ebufnft_2`, its sizing study, the comparison with the kit, and the routed block |
 | `tools/` | the install and stage scripts of `make test`, `abutment_arrays.py` for the driver's arrays (`make abutment`), and `ebufnft_study.py`, which writes the sizing study's tables and plots (`make study`) |
