@@ -162,8 +162,9 @@ Where the flow needed changing
 Results
 -------
 
-These figures come from ``taskset -c 0,1 make block JOBS=2`` on the views of the commit
-that added the block, and ``signoff run signoff/vtt.toml --only routed`` after it.
+These figures come from the CI run of ``make test`` at commit adfab4f under
+``taskset -c 0,1``, whose block stage is ``make block`` on two cores and whose sign-off
+stage judged ``routed`` on its result.
 
 .. list-table::
    :header-rows: 1
@@ -178,14 +179,15 @@ that added the block, and ``signoff run signoff/vtt.toml --only routed`` after i
    * - cells
      - 12 ``vtt_mux2_1``, 5 ``vtt_inv_1``, 4 ``vtt_ebufnft_2``, 1 ``vtt_ebufn_2``,
        19 ``vtt_tap_1``, 153 ``vtt_fill_1``
-   * - longest path, ``select[0]`` to ``bus`` at typ
+   * - longest path, ``select[0]`` to ``bus`` at typ, from the flow's ``6_finish.rpt``
      - 0.75 ns after the 1 ns input delay, with 50 fF on the port
    * - flow steps
-     - synth 0.9 s, floorplan 2.1 s, place 2.7 s, cts 0.6 s, route 22.2 s, finish 6.7 s
+     - synth 1.1 s, floorplan 2.1 s, place 3.0 s, cts 0.7 s, route 25.0 s, finish 6.8 s
    * - ``make block`` in all
-     - 70 s, most of it the flow's own make work between steps
+     - 74 s, about half of it the flow's own make work between steps
    * - sign-off ``routed``
-     - DRC clean in the kit's deck, LVS 258 devices match, every drawn cell used as drawn
+     - DRC clean in the kit's deck, LVS clean with each transistor's body compared, every
+       drawn cell used as drawn
 
 The path delay is the flow's own report at typ and is not signed off. Sign-off checks the
 block's layout only, and says that timing, antennas and density are left out.
