@@ -79,7 +79,7 @@ First review
      - Our own Yosys script maps the tree with ``muxcover`` and a techmap, and hands the
        netlist to the flow through ``SYNTH_NETLIST_FILES``.
      - ``make block`` synthesises with ``block/synth.ys``. ``python -m vtt.synth`` stops on
-       any cell that is not in the library, and ``tests/test_synth.py`` runs it and proves
+       any cell that is not in the library, and ``tests/test_synth.py`` runs it and shows
        the netlist equal to the RTL over every input vector in Icarus Verilog.
    * - 7
      - The flow's synthesis runs ``check -assert``, which rejects a net with four
@@ -145,8 +145,7 @@ simulated. The numbers are those of "Design review of the VTT plan".
        and driver, fill_1, driver are judged as "Well continuity around the failsafe
        drivers" in the template document says. In the routed block a ``vtt_inv_1`` stands
        between two facing islands in each double-height row, and sign-off's DRC and LVS of
-       the block pass. ``vtt_ebufnft_4`` is listed
-       under ``cell:vtt_ebufnft_4``.
+       the block pass. ``vtt_ebufnft_4`` is listed under ``cell:vtt_ebufnft_4``.
    * - 12
      - With VDD off and the bus at 1.44 V, MN1, MN3, MN5, MP4, MP5 and MP6 hold 1.44 V
        across their oxide at DC, over the 1.32 V limit, and no sizing changes it.

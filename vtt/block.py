@@ -17,14 +17,7 @@ STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 RESULTS = ("6_final.odb", "6_final.gds", "6_final.def", "6_final.v")
 
 # Files of the kit's own platform that the flow reads as they are
-STOCK = {
-    "lef/sg13g2_tech.lef": "lef/sg13g2_tech.lef",
-    "setRC.tcl": "setRC.tcl",
-    "fastroute.tcl": "fastroute.tcl",
-    "rcx_patterns.rules": "rcx_patterns.rules",
-    "sg13g2.lyt": "sg13g2.lyt",
-    "sg13g2.lyp": "sg13g2.lyp",
-}
+STOCK = ("lef/sg13g2_tech.lef", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "sg13g2.lyt", "sg13g2.lyp")
 CORNERS = ("typ", "slow")
 
 
@@ -60,11 +53,10 @@ def platform(files, folder, stock):
     for sub in ("lef", "lib", "gds"):
         (folder / sub).mkdir(parents=True)
 
-    for source, target in STOCK.items():
-        path = stock / source
-        if not path.is_file():
-            raise BlockError(f"the kit's platform has no {source} under {stock}")
-        shutil.copy(path, folder / target)
+    for name in STOCK:
+        if not (stock / name).is_file():
+            raise BlockError(f"the kit's platform has no {name} under {stock}")
+        shutil.copy(stock / name, folder / name)
 
     for path in sorted((SOURCE / "platform").iterdir()):
         shutil.copy(path, folder / path.name)
