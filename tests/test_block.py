@@ -126,7 +126,7 @@ def test_a_stage_log_without_its_time_fails(tmp_path):
 # results
 
 def test_collect_fails_on_a_missing_result(tmp_path):
-    results = tmp_path / "flow" / "results" / "ihp-sg13g2" / "bus" / "base"
+    results = block.run_folder(tmp_path, "results")
     results.mkdir(parents=True)
     for name in block.RESULTS[:-1]:
         (results / name).write_text(name)

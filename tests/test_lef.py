@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from vtt import layers, lef
 from vtt.lef import LefError
 
@@ -100,3 +100,16 @@ def test_height_off_the_rows_fails(tmp_path):
     layout.write(str(tmp_path / "tall.gds"))
     with pytest.raises(LefError, match="not a whole number of rows"):
         lef.abstract(tmp_path / "tall.gds", CASE["name"], {"A": "INPUT"})
+
+
+# one macro's site
+
+def test_site_of_each_height():
+    assert lef.site(ROOT / "lef" / "vtt_ebufnft_2.lef", "vtt_ebufnft_2") == "vtt_site_2h"
+    assert lef.site(ROOT / "lef" / "vtt_inv_1.lef", "vtt_inv_1") == "vtt_site"
+
+
+@pytest.mark.parametrize("name, message", [("kit_driver", "no SITE statement"), ("nokit_cell", "no MACRO")])
+def test_site_missing_fails(name, message):
+    with pytest.raises(lef.LefError, match=message):
+        lef.site(CASES / "compare_cells.lef", name)

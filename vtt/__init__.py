@@ -17,3 +17,9 @@ def full_name(name):
 
 def short_name(name):
     return name[len(PREFIX):] if name.startswith(PREFIX) else name
+
+
+def shown(path):
+    """A path as the user would type it from the repository's root."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)

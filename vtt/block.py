@@ -9,20 +9,27 @@ import sys
 import time
 from pathlib import Path
 
-from vtt import ROOT, library, placement, synth
+from vtt import ROOT, BenchError, library, ngspice, placement, shown, synth
 
 SOURCE = ROOT / "block"
 BUILD = ROOT / "build"
+# PLATFORM and DESIGN_NAME of block/config.mk, which name the flow's own folders
+PLATFORM = "ihp-sg13g2"
+DESIGN = "bus"
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 RESULTS = ("6_final.odb", "6_final.gds", "6_final.def", "6_final.v")
 
 # Files of the kit's own platform that the flow reads as they are
 STOCK = ("lef/sg13g2_tech.lef", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "sg13g2.lyt", "sg13g2.lyp")
-CORNERS = ("typ", "slow")
 
 
 class BlockError(RuntimeError):
     pass
+
+
+def run_folder(folder, kind):
+    """The flow's results or logs folder of the block."""
+    return folder / "flow" / kind / PLATFORM / DESIGN / "base"
 
 
 def flow_home():
@@ -36,12 +43,12 @@ def views(build=BUILD, cells=None):
     """The view files that the platform takes, after checking that every one exists."""
     cells = cells if cells is not None else [name for name, info in library.load().items() if info.drawn]
     wanted = [build / "lef" / "vtt_site.lef"]
-    wanted += [build / "liberty" / f"vtt_{corner}.lib" for corner in CORNERS]
+    wanted += [build / "liberty" / f"vtt_{corner}.lib" for corner in ngspice.corners()]
     for name in cells:
         wanted += [build / "lef" / f"{name}.lef", build / "gds" / f"{name}.gds"]
     missing = [path for path in wanted if not path.is_file()]
     if missing:
-        listed = ", ".join(str(_shown(path)) for path in missing)
+        listed = ", ".join(shown(path) for path in missing)
         raise BlockError(f"missing views: {listed}. Run make cells and make liberty first")
     return wanted
 
@@ -82,7 +89,7 @@ def flow(folder, jobs=2):
     elapsed = time.monotonic() - start
     if status != 0:
         tail = log.read_text(errors="replace").splitlines()[-15:]
-        raise BlockError(f"the flow failed, see {_shown(log)}:\n" + "\n".join(tail))
+        raise BlockError(f"the flow failed, see {shown(log)}:\n" + "\n".join(tail))
     return elapsed
 
 
@@ -112,27 +119,22 @@ def step_times(logs):
         try:
             times[step] += elapsed(path.read_text(errors="replace"))
         except BlockError as error:
-            raise BlockError(f"{_shown(path)}: {error}") from None
+            raise BlockError(f"{shown(path)}: {error}") from None
         seen.add(step)
     missing = [step for step in STEPS if step not in seen]
     if missing:
-        raise BlockError(f"no flow log for {', '.join(missing)} in {_shown(logs)}")
+        raise BlockError(f"no flow log for {', '.join(missing)} in {shown(logs)}")
     return times
 
 
 def collect(folder):
-    results = folder / "flow" / "results" / "ihp-sg13g2" / "bus" / "base"
+    results = run_folder(folder, "results")
     for name in RESULTS:
         path = results / name
         if not path.is_file():
-            raise BlockError(f"the flow wrote no {name} in {_shown(results)}")
+            raise BlockError(f"the flow wrote no {name} in {shown(results)}")
         shutil.copy(path, folder / name)
     return [folder / name for name in RESULTS]
-
-
-def _shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def main(argv=None):
@@ -143,7 +145,7 @@ def main(argv=None):
     folder = BUILD / "block"
     try:
         files = views()
-        stock = flow_home() / "platforms" / "ihp-sg13g2"
+        stock = flow_home() / "platforms" / PLATFORM
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -155,12 +157,12 @@ def main(argv=None):
         print(f"block: {'yosys':10s} {time.monotonic() - start:6.1f} s", flush=True)
 
         wall = flow(folder, jobs=args.jobs)
-        for step, seconds in step_times(folder / "flow" / "logs" / "ihp-sg13g2" / "bus" / "base").items():
+        for step, seconds in step_times(run_folder(folder, "logs")).items():
             print(f"block: {step:10s} {seconds:6.1f} s")
         print(f"block: {'flow':10s} {wall:6.1f} s, with make's own work")
         for path in collect(folder):
-            print(f"block: wrote {_shown(path)}")
-    except (BlockError, synth.SynthError, library.LibraryError) as error:
+            print(f"block: wrote {shown(path)}")
+    except (BlockError, BenchError, synth.SynthError, library.LibraryError) as error:
         print(f"vtt.block: {error}", file=sys.stderr)
         return 2
 

@@ -125,8 +125,7 @@ def _on_edge(polygon, point):
     return polygon.touches(probe)
 
 
-def size(path, name):
-    """Width and height of one MACRO in a LEF file, which may hold many."""
+def _macro(path, name):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -135,13 +134,26 @@ def size(path, name):
                      re.MULTILINE | re.DOTALL)
     if body is None:
         raise LefError(f"{path}: no MACRO {name}")
-    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body.group(1), re.MULTILINE)
+    return body.group(1)
+
+
+def size(path, name):
+    """Width and height of one MACRO in a LEF file, which may hold many."""
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", _macro(path, name), re.MULTILINE)
     if found is None:
         raise LefError(f"{path}: MACRO {name} has no SIZE statement")
     try:
         return float(found.group(1)), float(found.group(2))
     except ValueError:
         raise LefError(f"{path}: MACRO {name} has a SIZE of '{found.group(0).strip()}'") from None
+
+
+def site(path, name):
+    """The SITE of one MACRO in a LEF file."""
+    found = re.search(r"^\s*SITE\s+(\S+)\s*;", _macro(path, name), re.MULTILINE)
+    if found is None:
+        raise LefError(f"{path}: MACRO {name} has no SITE statement")
+    return found.group(1)
 
 
 def header(generator, source):

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vtt import ROOT, library
-from vtt.lef import LefError, size
+from vtt.lef import LefError, site, size
 from vtt.template import TemplateError, load as load_template
 
 DEFAULT = ROOT / "build" / "block" / "6_final.def"
@@ -72,15 +72,12 @@ def _macro(folder, cell, units, heights):
     path = Path(folder) / f"{cell}.lef"
     try:
         width, height = size(path, cell)
+        named = site(path, cell)
     except LefError as error:
         raise PlacementError(str(error)) from None
-    body = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
-                     path.read_text(), re.MULTILINE | re.DOTALL).group(1)
-    site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.MULTILINE)
-    if site is None or site.group(1) not in heights:
-        named = f"SITE {site.group(1)}" if site else "no SITE"
-        raise PlacementError(f"{path}: MACRO {cell} has {named}, expected one of {', '.join(heights)}")
-    return _grid(width, units, path), _grid(height, units, path), heights[site.group(1)]
+    if named not in heights:
+        raise PlacementError(f"{path}: MACRO {cell} has SITE {named}, expected one of {', '.join(heights)}")
+    return _grid(width, units, path), _grid(height, units, path), heights[named]
 
 
 def _row(match, template, units, where):

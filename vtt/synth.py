@@ -9,7 +9,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from vtt import ROOT, liberty, library
+from vtt import ROOT, liberty, library, shown
 
 SCRIPT = ROOT / "block" / "synth.ys"
 NETLIST = ROOT / "build" / "block" / "bus_synth.v"
@@ -40,11 +40,6 @@ class Library:
     listed: frozenset
     described: frozenset
     liberties: tuple
-
-
-def shown(path):
-    path = Path(path)
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def bare(name):
