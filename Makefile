@@ -12,7 +12,7 @@ CELLS ?= $(ALL_CELLS)
 NAMES := $(foreach cell,$(CELLS),vtt_$(patsubst vtt_%,%,$(cell)))
 SOURCES := tech/template.yaml cells/library.yaml $(wildcard vtt/*.py)
 
-.PHONY: all cells abutment liberty verilog compare block views study install unit signoff test clean
+.PHONY: all cells abutment liberty tristate verilog compare block views study install unit signoff test clean
 .SECONDARY:
 
 all: cells
@@ -36,6 +36,13 @@ abutment:
 # Each corner's decks run in one pool of JOBS workers, one ngspice thread each.
 liberty:
 	@for corner in $(CORNER); do $(PYTHON) -m vtt.char --corner $$corner --jobs $(JOBS) || exit 1; done
+
+# Sign-off's arcs check loads a three-state output with its whole index (tool: rows in
+# signoff/pending), so one point of each of its tables, and a path through OpenSTA at two loads,
+# are run against ngspice here.
+tristate:
+	$(PYTHON) -m vtt.tristate --jobs $(JOBS)
+	$(PYTHON) -m vtt.timer --jobs $(JOBS)
 
 verilog:
 	$(PYTHON) -m vtt.verilog
@@ -75,6 +82,7 @@ test:
 	@bash tools/stage.sh cells $(MAKE) --no-print-directory cells CELLS="$(ALL_CELLS)"
 	@bash tools/stage.sh abutment $(MAKE) --no-print-directory abutment
 	@bash tools/stage.sh liberty $(MAKE) --no-print-directory liberty CORNER="typ slow"
+	@bash tools/stage.sh tristate $(MAKE) --no-print-directory tristate
 	@bash tools/stage.sh verilog $(MAKE) --no-print-directory verilog
 	@bash tools/stage.sh compare $(MAKE) --no-print-directory compare
 	@bash tools/stage.sh block $(MAKE) --no-print-directory block

@@ -2,8 +2,9 @@ Comparison with the kit
 =======================
 
 ``python -m vtt.compare`` puts one of our cells beside the kit's nearest cell. It reads the
-area from both LEF files, the delay and output slew of every arc from both Liberty files at
-three points, and the leakage from both, and prints each with the ratio ours over kit. The kit's
+area from both LEF files, the delay and output slew of every arc and the internal energy of
+every output edge from both Liberty files at three points, and the leakage from both, and
+prints each with the ratio ours over kit. The kit's
 views are read where they lie under ``$PDK_ROOT``, ``sg13g2_stdcell.lef`` and, for our typical
 and slow corners, ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``.
 Without ``--ref`` the kit cell is the one that ``cells/library.yaml`` names for the cell.
@@ -27,14 +28,25 @@ the same load outside the cell, with bilinear interpolation between index points
 lies beyond a table's index is extrapolated linearly from the two outermost points and marked
 with an asterisk.
 
-The load needs care for a three-state output. The kit's tables for ``sg13g2_ebufn_2`` are
-indexed by the load plus the pin's own capacitance, rise or fall as the table's edge, so its
-first rise point is 1 fF plus 4.4993 fF. Our index is the load alone, since the output's own
-capacitance is already in the extracted netlist that the decks drive. The command therefore
-reads a kit table at the load plus that capacitance, and it stops with an error for a kit table
-whose first point is not ``min_capacitance`` plus it, since the load it means is then unknown.
-The kit's plain outputs have no pin capacitance and their index starts at 1 fF, which passes
-the same test.
+The load needs care for a three-state output. Both libraries index the tables of such an
+output by the whole load, the load plus the pin's own capacitance, rise or fall as the table's
+edge, so the kit's first rise point of ``sg13g2_ebufn_2`` is 1 fF plus 4.4993 fF and ours of
+``vtt_ebufnft_2`` at typ is 1 fF plus 9.29 fF. The command reads every table at the load plus the
+pin's capacitance for its edge, and it stops with an error for a table whose first point is not
+``min_capacitance`` plus it, since the load it means is then unknown. Plain outputs have no pin
+capacitance and their index starts at 1 fF, which passes the same test. Liberty numbers carry six
+significant digits, so a point within 0.001 % of an index's end counts as on it.
+
+Internal energy is read from each ``internal_power`` group of an output, in fJ from the
+library's voltage and capacitive load units. Liberty leaves open how a cell's energy is split
+between the output's rising and falling edge. Ours puts on each edge what the supply gives in
+its window, so a falling output can read below zero once the leakage is taken off, and the
+kit's splits it about evenly. The command therefore prints the sum of ``rise_power`` and
+``fall_power``, one cycle of the output, each read at the load plus the pin's capacitance for
+its edge, which is also the figure that sign-off's ``arcs`` check compares. Our internal energy
+of a three-state output keeps the charge of the pin's own capacitance, which a timer counts
+again in the switching power of the net, as the "Characterisation" document explains, and the
+command prints that charge a cycle under the energy table.
 
 Arcs are matched by output, related pin, timing type, sense and the side states of their
 ``when``, so ``!A0&A1`` and the kit's ``(!A0 * A1)`` are one arc. An arc that only one side has
@@ -44,6 +56,10 @@ transition tables of ``three_state_disable`` are not compared. Ours are zeros by
 the "Characterisation" document explains, and the kit's repeat its delays. A cell without a kit
 match, a kit cell that is missing from the kit's Liberty or LEF, and a corner that the locked
 limits do not define each stop the command with an error.
+
+The energy of a cycle is checked against a hand calculation in ``tests/test_compare.py`` on
+two small libraries, one in each style and with unequal own capacitances on the two edges, at a
+point between the index points.
 
 One interpolated figure is checked against a second simulation in ``tests/test_compare.py``.
 The test characterises ``vtt_inv_1`` from its schematic at the slews 0.174 and 0.3294 ns, reads
@@ -75,7 +91,8 @@ Summary
 -------
 
 The ratios below are ours over kit at the typical corner, read from the tables further down.
-The delay is the A to Z (or A to Y, A0 to X) arc at the middle point.
+The delay and the energy of a cycle are those of the A to Z (or A to Y, A0 to X) arc at the
+middle point.
 
 .. list-table::
    :header-rows: 1
@@ -86,30 +103,35 @@ The delay is the A to Z (or A to Y, A0 to X) arc at the middle point.
      - Leakage
      - Rise delay
      - Fall delay
+     - Energy
    * - ``vtt_inv_1``
      - ``sg13g2_inv_1``
      - 0.889
      - 0.921
      - 0.913
      - 0.892
+     - 1.12
    * - ``vtt_mux2_1``
      - ``sg13g2_mux2_1``
      - 0.889
      - 0.745
      - 1.09
      - 0.971
+     - 0.895
    * - ``vtt_ebufn_2``
      - ``sg13g2_ebufn_2``
      - 0.889
      - 0.726
      - 0.839
      - 0.970
+     - 0.932
    * - ``vtt_ebufnft_2``
      - ``sg13g2_ebufn_2``
      - 3.20
      - 1.28
      - 1.14
      - 1.07
+     - 2.37
 
 Our single-height cells are one row of 3.36 um where the kit's is 3.78 um, so at equal width
 they take 0.889 of its area.
@@ -144,6 +166,11 @@ Liberty does not say how its disable is timed, and its figure hardly changes wit
 slew (0.0276 ns at both 0.0186 and 0.174 ns), so we do not read that ratio as a difference in
 speed.
 
+A rise and a fall of its A to Z arc take 44.2 fJ at the middle point at typ, 2.37 times the
+kit's 18.6 fJ, and 3.14 times at slow. Of that, 13.4 fJ is the charge of Z's own 9.29 fF,
+where Z of ``vtt_ebufn_2`` has 1.81 fF and its cycle is 0.932 times the kit's. We have not split
+the rest by node. The enable takes 42.0 fJ a cycle, 2.58 times the kit's.
+
 Its leakage is 1.28 times the kit's at typ and 1.6 times at slow, against 0.726 and 1.04 for
 ``vtt_ebufn_2``. We have not split it by device. The decks of ``vtt.char`` run the extracted
 netlist as it stands, so the junction between the WELL island and the substrate, which the
@@ -153,7 +180,7 @@ Tables
 ------
 
 Each table below was printed by the command above it on the Liberty and LEF committed with
-this document. The delays and slews are in ns.
+this document. The delays and slews are in ns, and the energies in fJ.
 
 vtt_inv_1
 ~~~~~~~~~
@@ -188,6 +215,14 @@ A to Y, combinational, negative_unate  fall_transition  middle    0.3294   0.064
 A to Y, combinational, negative_unate  fall_transition  largest   2.5074   0.3      1.17     1.43    0.821
 =====================================  ===============  ========  =======  =======  =======  ======  ========
 
+======================  ==============  ========  =======  =======  =======  ======  ========
+Arc                     Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+======================  ==============  ========  =======  =======  =======  ======  ========
+A to Y, internal_power  rise plus fall  smallest  0.0186   0.001    3.38     3.07    1.1
+A to Y, internal_power  rise plus fall  middle    0.3294   0.0648   3.83     3.41    1.12
+A to Y, internal_power  rise plus fall  largest   2.5074   0.3      6.9      5.97    1.16
+======================  ==============  ========  =======  =======  =======  ======  ========
+
 .. rubric:: vtt_inv_1 against sg13g2_inv_1 at slow (ss, 1.08 V, 125 C)
 
 ==========  =========  ============  ========
@@ -213,6 +248,14 @@ A to Y, combinational, negative_unate  fall_transition  smallest  0.0186   0.001
 A to Y, combinational, negative_unate  fall_transition  middle    0.3294   0.0648   0.331    0.368   0.899
 A to Y, combinational, negative_unate  fall_transition  largest   2.5074   0.3      1.6      1.95    0.823
 =====================================  ===============  ========  =======  =======  =======  ======  ========
+
+======================  ==============  ========  =======  =======  =======  ======  ========
+Arc                     Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+======================  ==============  ========  =======  =======  =======  ======  ========
+A to Y, internal_power  rise plus fall  smallest  0.0186   0.001    2.94     2.68    1.09
+A to Y, internal_power  rise plus fall  middle    0.3294   0.0648   3.11     2.87    1.08
+A to Y, internal_power  rise plus fall  largest   2.5074   0.3      3.75     2.53    1.48
+======================  ==============  ========  =======  =======  =======  ======  ========
 
 vtt_mux2_1
 ~~~~~~~~~~
@@ -295,6 +338,26 @@ S to X, combinational, non_unate                    fall_transition  middle    0
 S to X, combinational, non_unate                    fall_transition  largest   2.5074   0.3      only the kit  0.921   gap
 ==================================================  ===============  ========  =======  =======  ============  ======  ========
 
+===================================  ==============  ========  =======  =======  ============  ======  ========
+Arc                                  Energy          Point     Slew ns  Load pF  Ours fJ       Kit fJ  Ours/kit
+===================================  ==============  ========  =======  =======  ============  ======  ========
+A0 to X, internal_power              rise plus fall  smallest  0.0186   0.001    15.3          17.5    0.871
+A0 to X, internal_power              rise plus fall  middle    0.3294   0.0648   16.1          18      0.895
+A0 to X, internal_power              rise plus fall  largest   2.5074   0.3      24.8          30.5    0.813
+A1 to X, internal_power              rise plus fall  smallest  0.0186   0.001    12.9          17.5    0.736
+A1 to X, internal_power              rise plus fall  middle    0.3294   0.0648   13.7          18      0.763
+A1 to X, internal_power              rise plus fall  largest   2.5074   0.3      23.8          30.6    0.777
+S to X, internal_power, when !A0&A1  rise plus fall  smallest  0.0186   0.001    18            17.8    1.01
+S to X, internal_power, when !A0&A1  rise plus fall  middle    0.3294   0.0648   18.7          18.3    1.02
+S to X, internal_power, when !A0&A1  rise plus fall  largest   2.5074   0.3      34.8          28.1    1.24
+S to X, internal_power, when A0&!A1  rise plus fall  smallest  0.0186   0.001    23.7          18.5    1.28
+S to X, internal_power, when A0&!A1  rise plus fall  middle    0.3294   0.0648   24.2          19.2    1.26
+S to X, internal_power, when A0&!A1  rise plus fall  largest   2.5074   0.3      30.6          19.2    1.6
+S to X, internal_power               rise plus fall  smallest  0.0186   0.001    only the kit  17.8    gap
+S to X, internal_power               rise plus fall  middle    0.3294   0.0648   only the kit  18.3    gap
+S to X, internal_power               rise plus fall  largest   2.5074   0.3      only the kit  28.1    gap
+===================================  ==============  ========  =======  =======  ============  ======  ========
+
 .. rubric:: vtt_mux2_1 against sg13g2_mux2_1 at slow (ss, 1.08 V, 125 C)
 
 ==========  ==========  =============  ========
@@ -369,6 +432,26 @@ S to X, combinational, non_unate                    fall_transition  middle    0
 S to X, combinational, non_unate                    fall_transition  largest   2.5074   0.3      only the kit  1.52    gap
 ==================================================  ===============  ========  =======  =======  ============  ======  ========
 
+===================================  ==============  ========  =======  =======  ============  ======  ========
+Arc                                  Energy          Point     Slew ns  Load pF  Ours fJ       Kit fJ  Ours/kit
+===================================  ==============  ========  =======  =======  ============  ======  ========
+A0 to X, internal_power              rise plus fall  smallest  0.0186   0.001    12            13.3    0.906
+A0 to X, internal_power              rise plus fall  middle    0.3294   0.0648   12.9          13.2    0.973
+A0 to X, internal_power              rise plus fall  largest   2.5074   0.3      15.6          17.1    0.913
+A1 to X, internal_power              rise plus fall  smallest  0.0186   0.001    10.3          13.3    0.773
+A1 to X, internal_power              rise plus fall  middle    0.3294   0.0648   10.8          13.3    0.811
+A1 to X, internal_power              rise plus fall  largest   2.5074   0.3      14.3          17.2    0.836
+S to X, internal_power, when !A0&A1  rise plus fall  smallest  0.0186   0.001    14.4          14.5    0.999
+S to X, internal_power, when !A0&A1  rise plus fall  middle    0.3294   0.0648   14.6          14.9    0.981
+S to X, internal_power, when !A0&A1  rise plus fall  largest   2.5074   0.3      19.9          17.4    1.14
+S to X, internal_power, when A0&!A1  rise plus fall  smallest  0.0186   0.001    19.2          15      1.28
+S to X, internal_power, when A0&!A1  rise plus fall  middle    0.3294   0.0648   19.4          15.7    1.24
+S to X, internal_power, when A0&!A1  rise plus fall  largest   2.5074   0.3      21.3          15.3    1.4
+S to X, internal_power               rise plus fall  smallest  0.0186   0.001    only the kit  15.1    gap
+S to X, internal_power               rise plus fall  middle    0.3294   0.0648   only the kit  15.5    gap
+S to X, internal_power               rise plus fall  largest   2.5074   0.3      only the kit  16.7    gap
+===================================  ==============  ========  =======  =======  ============  ======  ========
+
 vtt_ebufn_2
 ~~~~~~~~~~~
 
@@ -422,6 +505,19 @@ TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.507
 
 A disable leaves the output floating, so its transition tables are not compared.
 
+=========================  ==============  ========  =======  =======  =======  ======  ========
+Arc                        Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+=========================  ==============  ========  =======  =======  =======  ======  ========
+A to Z, internal_power     rise plus fall  smallest  0.0186   0.001    16.5     17.4    0.947
+A to Z, internal_power     rise plus fall  middle    0.3294   0.0648   17.4     18.6    0.932
+A to Z, internal_power     rise plus fall  largest   2.5074   0.3      35.6     17.6    2.02
+TE_B to Z, internal_power  rise plus fall  smallest  0.0186   0.001    21.8     3.57    6.11
+TE_B to Z, internal_power  rise plus fall  middle    0.3294   0.0648   21.8     16.3    1.34
+TE_B to Z, internal_power  rise plus fall  largest   2.5074   0.3      31.5     65.4    0.481
+=========================  ==============  ========  =======  =======  =======  ======  ========
+
+Our internal energy of Z keeps the charge of its own 1.81 fF, which a timer counts again in the switching power of its net, about 2.61 fJ a cycle.
+
 .. rubric:: vtt_ebufn_2 against sg13g2_ebufn_2 at slow (ss, 1.08 V, 125 C)
 
 ==========  ===========  ==============  ========
@@ -467,6 +563,19 @@ TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.507
 ==============================================  ===============  ========  =======  =======  =======  ======  ========
 
 A disable leaves the output floating, so its transition tables are not compared.
+
+=========================  ==============  ========  =======  =======  =======  ======  ========
+Arc                        Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+=========================  ==============  ========  =======  =======  =======  ======  ========
+A to Z, internal_power     rise plus fall  smallest  0.0186   0.001    13.5     9.69    1.39
+A to Z, internal_power     rise plus fall  middle    0.3294   0.0648   13.5     11.1    1.21
+A to Z, internal_power     rise plus fall  largest   2.5074   0.3      19.3     9.44    2.05
+TE_B to Z, internal_power  rise plus fall  smallest  0.0186   0.001    17.6     4.6     3.83
+TE_B to Z, internal_power  rise plus fall  middle    0.3294   0.0648   17.1     14.4    1.19
+TE_B to Z, internal_power  rise plus fall  largest   2.5074   0.3      20       51.2    0.391
+=========================  ==============  ========  =======  =======  =======  ======  ========
+
+Our internal energy of Z keeps the charge of its own 1.86 fF, which a timer counts again in the switching power of its net, about 2.17 fJ a cycle.
 
 vtt_ebufnft_2
 ~~~~~~~~~~~~~
@@ -521,6 +630,19 @@ TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.507
 
 A disable leaves the output floating, so its transition tables are not compared.
 
+=========================  ==============  ========  =======  =======  =======  ======  ========
+Arc                        Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+=========================  ==============  ========  =======  =======  =======  ======  ========
+A to Z, internal_power     rise plus fall  smallest  0.0186   0.001    41.2     17.4    2.36
+A to Z, internal_power     rise plus fall  middle    0.3294   0.0648   44.2     18.6    2.37
+A to Z, internal_power     rise plus fall  largest   2.5074   0.3      63.4     17.6    3.61
+TE_B to Z, internal_power  rise plus fall  smallest  0.0186   0.001    41.6     3.57    11.6
+TE_B to Z, internal_power  rise plus fall  middle    0.3294   0.0648   42       16.3    2.58
+TE_B to Z, internal_power  rise plus fall  largest   2.5074   0.3      51.6     65.4    0.789
+=========================  ==============  ========  =======  =======  =======  ======  ========
+
+Our internal energy of Z keeps the charge of its own 9.29 fF, which a timer counts again in the switching power of its net, about 13.4 fJ a cycle.
+
 .. rubric:: vtt_ebufnft_2 against sg13g2_ebufn_2 at slow (ss, 1.08 V, 125 C)
 
 ==========  =============  ==============  ========
@@ -566,3 +688,16 @@ TE_B to Z, three_state_disable, positive_unate  cell_fall        largest   2.507
 ==============================================  ===============  ========  =======  =======  =======  ======  ========
 
 A disable leaves the output floating, so its transition tables are not compared.
+
+=========================  ==============  ========  =======  =======  =======  ======  ========
+Arc                        Energy          Point     Slew ns  Load pF  Ours fJ  Kit fJ  Ours/kit
+=========================  ==============  ========  =======  =======  =======  ======  ========
+A to Z, internal_power     rise plus fall  smallest  0.0186   0.001    33.3     9.69    3.43
+A to Z, internal_power     rise plus fall  middle    0.3294   0.0648   35       11.1    3.14
+A to Z, internal_power     rise plus fall  largest   2.5074   0.3      42.3     9.44    4.48
+TE_B to Z, internal_power  rise plus fall  smallest  0.0186   0.001    33.4     4.6     7.26
+TE_B to Z, internal_power  rise plus fall  middle    0.3294   0.0648   33.1     14.4    2.3
+TE_B to Z, internal_power  rise plus fall  largest   2.5074   0.3      36.3     51.2    0.709
+=========================  ==============  ========  =======  =======  =======  ======  ========
+
+Our internal energy of Z keeps the charge of its own 9.05 fF, which a timer counts again in the switching power of its net, about 10.6 fJ a cycle.

@@ -213,3 +213,60 @@ schematic sketch.
        ``unpowered_*`` row of ``vtt_ebufnft_2`` at typ and slow. The bench's device table
        lists every device's gate voltages. The sizing study gives ff 125 C as
        information, and ``corner:fast`` stays pending.
+
+Review of the drawn drivers
+---------------------------
+
+Findings 22 to 28 of "Design review of the VTT plan" came from runs on the drawn library and
+were handed to issues of their own. The rows below are those of the three-state index. Findings
+23, 24 and 27 belong to the cold power-up table and to the rail bands, and stand in
+``signoff/pending`` as ``study:cold_powerup_dip`` and ``block:kit_power_grid`` until they are
+built, as findings 17 to 21 stand as ``study:design_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - What the plan takes
+     - Test or run
+   * - 22
+     - OpenSTA counts a three-state output's own capacitance in the load of its net, and our
+       tables of Z were indexed by the load outside the cell, so the timer read each table of
+       ``vtt_ebufnft_2`` 9.29 fF past the load that it was measured at.
+     - The tables of a three-state output are indexed by the whole load, the deck's load
+       outside the cell plus Z's capacitance for the table's edge.
+     - ``python -m vtt.timer`` in ``make tristate`` times both drivers from port to port at
+       23.4 and 50 fF at typ and slow, and holds each path to a direct ngspice run and the net
+       to the load plus Z's capacitance. On the tables before this change its delays of
+       ``vtt_ebufnft_2`` at typ were 6.5 to 11 % above ngspice. ``tests/test_timer.py`` runs
+       it on a driver with closed forms, where the old index must fail.
+   * - 25
+     - With the tables on the whole load, a reader that takes them at the load outside the
+       cell reads below the first index point, and the Verilog writer stops.
+     - Every reader of a table at an outside load adds the pin's capacitance for the edge
+       first.
+     - ``vtt.compare`` reads both libraries that way and checks that each first point is
+       ``min_capacitance`` plus the pin's capacitance (``tests/test_compare.py``). The
+       Verilog writer reads the point of 64.8 fF plus Z's capacitance and stops on a table of
+       the old index or with the edges' capacitances swapped (``tests/test_views.py``). The
+       committed views were rebuilt, and the compare tables of the drawn cells kept their
+       values.
+   * - 26
+     - Sign-off's ``arcs`` check drives a three-state table's index as the load outside the
+       cell, so it fails items of a correct table, and a stand-in that checked the data arc
+       at typ alone would miss the enable tables and the slow corner.
+     - The ``arcs`` items of the drivers' delays and slews are ``tool:`` rows, and a check
+       of our own takes one point of every Z delay and transition table, data arc and
+       enable, rise and fall, at typ and slow, against a direct ngspice run.
+     - ``python -m vtt.tristate`` in ``make tristate``. The sign-off fault
+       ``enable_tables_old_index`` writes only the enable tables on the old index and must
+       fail it. ``tests/test_tristate.py`` holds its runs to closed forms.
+   * - 28
+     - OpenSTA also counts Z's own capacitance in the switching power of the net, and our
+       internal energy keeps Z's own charge, 13.4 fJ a cycle of ``vtt_ebufnft_2`` at typ.
+     - The charge is left in the energy, since sign-off's energy check takes off the
+       load's CV2 alone, and the documents say so.
+     - The "Characterisation" document, and the line that ``vtt.compare`` prints under its
+       energy table, checked against 2 fF at 1.2 V in ``tests/test_compare.py``.

@@ -532,3 +532,53 @@ def test_the_liberty_of_a_three_state_driver():
     assert [(group.get("when"), [child.kind for child in group.groups]) for group in powers] == \
         [("!A", ["rise_power"]), ("A", ["rise_power"])]
     assert liberty.table(powers[0].child("rise_power"))[2] == [[approx(4e-3)] * 7]
+
+
+def test_the_tables_of_a_three_state_output_are_indexed_by_the_whole_load():
+    inputs, outputs = arcs.functions(library.cell("ebufn_2"))
+    rows = [Row(Arc("Z", "A", (("TE_B", False),), True), index, rise=[edge(1e-10)] * len(decks.LOADS),
+                fall=[edge(1e-10)] * len(decks.LOADS)) for index in range(len(decks.SLEWS))]
+    switch_rows = [SwitchRow(switch, index, enable=[edge(2e-10)] * len(decks.LOADS),
+                             disable=[Edge(None, None, 4e-15, 1e-15)] * len(decks.LOADS))
+                   for switch in (SENDS_LOW, SENDS_HIGH) for index in range(len(decks.SLEWS))]
+    leakage = [(state, 1e-10) for state in logic.states(inputs)]
+    model = char.Model("vtt_ebufn_2", "row", 16.128, inputs, outputs, leakage, rows, {}, switch_rows,
+                       {SENDS_LOW: [1e-11] * len(decks.SLEWS), SENDS_HIGH: [5e-11] * len(decks.SLEWS)},
+                       {"Z": (2e-15, 3e-15)})
+    writer = liberty.Writer()
+    writer.open("library", "case")
+    char.write_cell(writer, model)
+    writer.close()
+    pin = liberty.parse(writer.text()).child("cell", "vtt_ebufn_2").child("pin", "Z")
+    assert pin.number("min_capacitance") == decks.LOADS[0]
+
+    # the decks' loads outside the cell plus Z's own 2 fF rising and 3 fF falling, in every table
+    # that the load indexes, and none in a disable table
+    whole = {"rise": [approx(load + 0.002) for load in decks.LOADS],
+             "fall": [approx(load + 0.003) for load in decks.LOADS]}
+    tables = [table for group in pin.children("timing") + pin.children("internal_power") for table in group.groups]
+    indexed = [table for table in tables if liberty.table(table)[1] is not None]
+    assert len(indexed) == 12
+    for table in indexed:
+        assert liberty.table(table)[1] == whole[liberty.table_edge(table.kind)], table.kind
+
+
+def test_a_plain_output_is_indexed_by_the_load_outside_the_cell():
+    model = char.Model("vtt_inv_1", "row", 4.0, ["A"], {"Y": Output(logic.parse("!A"))}, [({"A": False}, 1e-10),
+                       ({"A": True}, 1e-10)],
+                       [Row(INVERTER, index, rise=[edge(1e-10)] * len(decks.LOADS), fall=[edge(1e-10)] * len(decks.LOADS))
+                        for index in range(len(decks.SLEWS))])
+    writer = liberty.Writer()
+    writer.open("library", "case")
+    char.write_output(writer, model, "Y")
+    writer.close()
+    pin = liberty.parse(writer.text()).child("pin", "Y")
+    assert pin.get("capacitance") is None and pin.number("min_capacitance") == decks.LOADS[0]
+    assert all(liberty.table(table)[1] == list(decks.LOADS) for group in pin.groups for table in group.groups)
+
+
+def test_a_three_state_output_without_its_capacitance_fails():
+    inputs, outputs = arcs.functions(library.cell("ebufn_2"))
+    model = char.Model("vtt_ebufn_2", "row", 16.128, inputs, outputs, [], [])
+    with pytest.raises(CharError, match="the capacitance of Z with the driver off was not measured"):
+        char.load_index(model, "Z", "rise")

@@ -24,7 +24,7 @@ def sides(ours_text=None, kit_text=None, tmp_path=None, ours="vtt_driver", kit="
         kit_path = tmp_path / "kit.lib"
         kit_path.write_text(kit_text)
     return (compare.read_side(ours_path, CELLS, ours, TYPICAL),
-            compare.read_side(kit_path, CELLS, kit, TYPICAL, counts_own_capacitance=True))
+            compare.read_side(kit_path, CELLS, kit, TYPICAL))
 
 
 def found(ours, kit, table="cell_rise", kind="combinational"):
@@ -45,8 +45,14 @@ def test_interpolation_between_and_beyond_the_index():
 
 def test_a_point_just_past_the_end_of_the_index_is_beyond_it():
     assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.3)[1] is False
-    assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.3 + 1e-6)[1] is True
-    assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.1 - 1e-6)[1] is True
+    assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.3 * (1 + 2e-5))[1] is True
+    assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.1 * (1 - 2e-5))[1] is True
+
+
+def test_a_point_within_the_last_written_digit_is_on_the_index():
+    # 0.001 pF plus a capacitance of 0.00929446 pF, against the index point written as 0.0102945
+    assert compare.interpolate([0.0102945, 0.3092945], None, [[1.0, 3.0]], 0.001 + 0.00929446)[1] is False
+    assert compare.interpolate([0.1, 0.3], None, [[1.0, 3.0]], 0.3 * (1 + 0.5e-5))[1] is False
 
 
 def test_an_index_that_does_not_rise_fails():
@@ -54,12 +60,12 @@ def test_an_index_that_does_not_rise_fails():
         compare.interpolate([0.3, 0.1], None, [[1.0, 3.0]], 0.2)
 
 
-def test_a_kit_table_is_read_at_the_load_plus_its_own_capacitance_of_that_edge():
+def test_each_table_is_read_at_the_load_plus_its_own_capacitance_of_that_edge():
     ours, kit = sides()
     rise = found(ours, kit)[0]
     fall = found(ours, kit, "cell_fall")[0]
 
-    # ours at load 0.05, the kit's rise at 0.054 and its fall at 0.057
+    # ours at 0.052 on both edges, the kit's rise at 0.054 and its fall at 0.057
     assert rise.ours == (approx(4.98), False) and rise.kit == (approx(2.49), False)
     assert fall.ours == (approx(12.98), False) and fall.kit == (approx(6.49), False)
 
@@ -74,6 +80,65 @@ def test_a_kit_table_that_starts_just_off_its_own_capacitance_fails(tmp_path):
     text = KIT.read_text().replace('index_2 ("0.008, 0.108")', 'index_2 ("0.008002, 0.108")')
     with pytest.raises(CompareError, match="starts at 0.008002 pF"):
         compare.figures(*sides(kit_text=text, tmp_path=tmp_path), POINT)
+
+
+def test_our_table_that_does_not_start_at_its_own_capacitance_fails(tmp_path):
+    # the index of the load outside the cell alone, as our tables were before they counted Z
+    text = OURS.read_text().replace('index_2 ("0.003, 0.103");\n          values ("2, 4"',
+                                    'index_2 ("0.001, 0.101");\n          values ("2, 4"')
+    with pytest.raises(CompareError, match="vtt_driver pin Z: the cell_rise table .* not at min_capacitance 0.001 "
+                                           "plus the pin's own 0.002"):
+        compare.figures(*sides(ours_text=text, tmp_path=tmp_path), POINT)
+
+
+# energy
+
+def test_the_energy_of_a_cycle_with_each_edge_at_the_load_plus_its_own_capacitance_in_fj():
+    ours, kit = sides()
+    [cycle] = [figure for figure in compare.figures(ours, kit, POINT) if figure.key.kind == "internal_power"]
+
+    # by hand: both sides at a share of 0.49 of their load step and half the slew step, ours
+    # 24.9 rising and 64.9 falling in pJ, the kit 4.98 and 2.49 in units of 1000 fF times 1 V
+    assert cycle.table == "rise plus fall"
+    assert cycle.ours == (approx(89.8), False) and cycle.kit == (approx(7.47), False)
+
+
+def test_an_energy_cycle_short_of_one_edge_is_a_gap(tmp_path):
+    text = KIT.read_text().replace("fall_power (POWER_2x2)", "fall_slope (POWER_2x2)")
+    ours, kit = sides(kit_text=text, tmp_path=tmp_path)
+    [cycle] = [figure for figure in compare.figures(ours, kit, POINT) if figure.key.kind == "internal_power"]
+    assert cycle.kit is None and compare._ratio_text(cycle.ours, cycle.kit) == "gap"
+
+
+def test_the_energy_table_and_the_charge_of_our_own_capacitance():
+    ours, kit = sides()
+    text = compare.report(ours, kit, compare.figures(ours, kit, POINT), TYPICAL)
+    assert "Ours fJ" in text and "A to Z, internal_power" in text
+
+    # 2 fF at 1.2 V, C V2 a cycle
+    assert "Our internal energy of Z keeps the charge of its own 2 fF" in text and "about 2.88 fJ a cycle" in text
+
+
+@pytest.mark.parametrize("volts, load, expected", [
+    ('"1V"', "(1, pf)", 1000.0), ('"1mV"', "(1, ff)", 0.001), ('"1V"', "(1000, ff)", 1000.0)])
+def test_energy_units(volts, load, expected):
+    group = liberty.parse(f"library (units) {{ voltage_unit : {volts}; capacitive_load_unit {load}; }}")
+    assert compare.energy_unit(group) == approx(expected)
+
+
+@pytest.mark.parametrize("body", [
+    'capacitive_load_unit (1, pf);', 'voltage_unit : "1V";', 'voltage_unit : "1kV"; capacitive_load_unit (1, pf);',
+    'voltage_unit : "1V"; capacitive_load_unit (1, nf);', 'voltage_unit : "1V"; capacitive_load_unit (pf);'])
+def test_a_missing_or_garbled_energy_unit_fails(tmp_path, body):
+    text = OURS.read_text().replace('voltage_unit : "1V";\n  capacitive_load_unit (1, pf);', body)
+    with pytest.raises(CompareError, match="unit of energy"):
+        sides(ours_text=text, tmp_path=tmp_path)
+
+
+def test_an_internal_power_group_without_its_pin_fails(tmp_path):
+    text = OURS.read_text().replace('internal_power () {\n        related_pin : "A";', 'internal_power () {')
+    with pytest.raises(CompareError, match="the internal_power group of vtt_driver pin Z .* has no related_pin"):
+        sides(ours_text=text, tmp_path=tmp_path)
 
 
 @pytest.mark.parametrize("ours, kit, expected", [(2.0, 1.0, 2.0), (1.0, 2.0, 0.5)])

@@ -50,6 +50,32 @@ def test_a_missing_liberty_fails(tmp_path):
         liberty.read(tmp_path / "none.lib")
 
 
+@pytest.mark.parametrize("body, rise, fall", [
+    ("rise_capacitance : 0.002; fall_capacitance : 0.003; capacitance : 0.0025;", 0.002, 0.003),
+    ("rise_capacitance : 0.003; fall_capacitance : 0.002;", 0.003, 0.002),
+    ("capacitance : 0.004;", 0.004, 0.004),
+    ("direction : output;", 0.0, 0.0)])
+def test_an_output_pins_own_capacitance_for_each_edge(body, rise, fall):
+    pin = liberty.parse(f"pin (Z) {{ {body} }}")
+    assert (liberty.own_capacitance(pin, "rise"), liberty.own_capacitance(pin, "fall")) == (rise, fall)
+
+
+def test_a_garbled_own_capacitance_fails():
+    with pytest.raises(LibertyError, match="rise_capacitance is 'big', not a number"):
+        liberty.own_capacitance(liberty.parse("pin (Z) { rise_capacitance : big; }"), "rise")
+
+
+@pytest.mark.parametrize("kind, edge", [("cell_rise", "rise"), ("rise_transition", "rise"), ("rise_power", "rise"),
+                                        ("cell_fall", "fall"), ("fall_transition", "fall"), ("fall_power", "fall")])
+def test_the_output_edge_of_each_table(kind, edge):
+    assert liberty.table_edge(kind) == edge
+
+
+def test_a_table_with_no_output_edge_fails():
+    with pytest.raises(LibertyError, match="a values table has no output edge"):
+        liberty.table_edge("values")
+
+
 def test_written_tables_read_back():
     writer = liberty.Writer()
     writer.open("library", "a")
@@ -154,6 +180,11 @@ def one_index(table):
     table.complex["values"] = [["1, 2, 3, 4, 5, 6, 7"]]
 
 
+def outside_index(table):
+    """The load index of the outside load alone, as the tables were before they counted Z's own capacitance."""
+    table.complex["index_2"] = [[", ".join(f"{load:g}" for load in decks.LOADS)]]
+
+
 def drop_timing(kind):
     def edit(pin):
         pin.groups = [group for group in pin.groups if group.get("timing_type") != kind]
@@ -168,6 +199,10 @@ def drop_timing(kind):
     (lambda pin: pin.children("timing")[1].attributes.update(timing_type="rising_edge"), VerilogError,
      "rising_edge, which the generator does not model"),
     (lambda pin: one_index(pin.children("timing")[1].child("cell_rise")), VerilogError, "not a two-index table"),
+    (lambda pin: outside_index(pin.children("timing")[1].child("cell_rise")), VerilogError,
+     "not on the characteriser's index, whose middle load is 0.0668 pF"),
+    (lambda pin: pin.attributes.update(rise_capacitance="0.003", fall_capacitance="0.002"), VerilogError,
+     "whose middle load is 0.0678 pF"),
 ])
 def test_a_driver_liberty_short_of_the_model_fails(edit, error, match):
     with pytest.raises(error, match=match):

@@ -16,7 +16,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # EDA tools of the machine image
-for command in magic netgen klayout ngspice yosys openroad signoff; do
+for command in magic netgen klayout ngspice yosys openroad sta signoff; do
   if ! command -v "$command" >/dev/null 2>&1; then
     echo "install: $command is not on PATH; the library needs the machine's EDA tools" >&2
     exit 1

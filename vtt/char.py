@@ -274,21 +274,35 @@ def write_input(w, model, pin):
     w.close()
 
 
+def load_index(model, output, edge):
+    """The load index of the output's tables for a rising or falling output, in pF.
+
+    A timer counts a three-state output's own capacitance in the load of its net, so the tables of
+    such an output are indexed by the whole load, the decks' load outside the cell plus the pin's
+    capacitance for that edge, as the kit indexes its own three-state outputs."""
+    if model.outputs[output].off is None:
+        return LOADS
+    if output not in model.off_capacitance:
+        raise CharError(f"{model.name}: the capacitance of {output} with the driver off was not measured")
+    own = model.off_capacitance[output][0 if edge == "rise" else 1] * 1e12
+    return tuple(load + own for load in LOADS)
+
+
 def write_output(w, model, output):
     function = model.outputs[output]
+    index = {edge: load_index(model, output, edge) for edge in ("rise", "fall")}
     w.open("pin", output)
     w.attribute("direction", "output")
     w.attribute("function", function.node.liberty(), quote=True)
     if function.off is not None:
         w.attribute("three_state", function.off.liberty(), quote=True)
-        if output not in model.off_capacitance:
-            raise CharError(f"{model.name}: the capacitance of {output} with the driver off was not measured")
         rise, fall = model.off_capacitance[output]
         w.attribute("capacitance", (rise + fall) / 2 * 1e12)
         w.attribute("rise_capacitance", rise * 1e12)
         w.attribute("fall_capacitance", fall * 1e12)
     w.attribute("related_power_pin", "VDD", quote=True)
     w.attribute("related_ground_pin", "VSS", quote=True)
+    w.attribute("min_capacitance", LOADS[0])
     w.attribute("max_capacitance", LOADS[-1])
     w.attribute("max_transition", SLEWS[-1])
 
@@ -304,7 +318,7 @@ def write_output(w, model, output):
         for kind, direction, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                                         ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
             rows = grid(model.rows, members, direction, figure)
-            w.table(kind, DELAY_TEMPLATE, SLEWS, LOADS, [[v * 1e9 for v in r] for r in rows])
+            w.table(kind, DELAY_TEMPLATE, SLEWS, index[direction], [[v * 1e9 for v in r] for r in rows])
         w.close()
 
     switched = {}
@@ -312,7 +326,7 @@ def write_output(w, model, output):
         if row.switch.output == output:
             switched.setdefault(row.switch.pin, {})[row.switch] = None
     for pin, members in switched.items():
-        write_enable(w, model, pin, list(members))
+        write_enable(w, model, pin, list(members), index)
         write_disable(w, model, pin, list(members))
 
     for _, pin, positive, when, members in groups:
@@ -322,20 +336,20 @@ def write_output(w, model, output):
             w.attribute("when", when, quote=True)
         for kind, direction in (("rise_power", "rise"), ("fall_power", "fall")):
             rows = grid(model.rows, members, direction, "energy")
-            w.table(kind, ENERGY_TEMPLATE, SLEWS, LOADS, [[v * 1e12 for v in r] for r in rows])
+            w.table(kind, ENERGY_TEMPLATE, SLEWS, index[direction], [[v * 1e12 for v in r] for r in rows])
         w.close()
     for pin, members in switched.items():
         w.open("internal_power", "")
         w.attribute("related_pin", pin, quote=True)
-        for kind, level in (("rise_power", True), ("fall_power", False)):
+        for kind, level, edge in (("rise_power", True, "rise"), ("fall_power", False, "fall")):
             if sending := [switch for switch in members if switch.level == level]:
                 rows = grid(model.switch_rows, sending, "enable", "energy")
-                w.table(kind, ENERGY_TEMPLATE, SLEWS, LOADS, [[v * 1e12 for v in r] for r in rows])
+                w.table(kind, ENERGY_TEMPLATE, SLEWS, index[edge], [[v * 1e12 for v in r] for r in rows])
         w.close()
     w.close()
 
 
-def write_enable(w, model, pin, members):
+def write_enable(w, model, pin, members, index):
     """The enable arc, which drives the output from the other rail to the level it is sent."""
     w.open("timing", "")
     w.attribute("related_pin", pin, quote=True)
@@ -345,7 +359,7 @@ def write_enable(w, model, pin, members):
         if sending := [switch for switch in members if switch.level == level]:
             for kind, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                 rows = grid(model.switch_rows, sending, "enable", figure)
-                w.table(kind, DELAY_TEMPLATE, SLEWS, LOADS, [[v * 1e9 for v in r] for r in rows])
+                w.table(kind, DELAY_TEMPLATE, SLEWS, index[edge], [[v * 1e9 for v in r] for r in rows])
     w.close()
 
 

@@ -14,6 +14,10 @@ BUILD = ROOT / "build"
 KIT_CELLS = ("libs.ref", "sg13g2_stdcell")
 PROCESSES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 FIGURES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Liberty leaves open how a cell's energy is split between its output's two edges, and ours and
+# the kit's split it differently, so a cycle of both is compared.
+ENERGY_FIGURES = ("rise_power", "fall_power")
+CYCLE = "rise plus fall"
 
 # A disable leaves the output floating, so it has no output edge and its transition tables are not
 # compared. Ours are zeros by design and the kit's repeat the delay.
@@ -22,11 +26,15 @@ DISABLE_FIGURES = ("cell_rise", "cell_fall")
 POINTS = (("smallest", SLEWS[0], LOADS[0]),
           ("middle", SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2]),
           ("largest", SLEWS[-1], LOADS[-1]))
-VARIABLES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
+VARIABLES = {"input_net_transition": "slew", "input_transition_time": "slew", "total_output_net_capacitance": "load"}
 POWER_UNITS = {"fW": 1e-6, "pW": 1e-3, "nW": 1.0, "uW": 1e3, "mW": 1e6, "W": 1e9}
+VOLTAGE_UNITS = {"mV": 1e-3, "V": 1.0}
+CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
 
-# A point this close to the end of an index counts as on the index, not beyond it.
-EDGE = 1e-9
+# Liberty numbers are written to six significant digits, so a point within this share of an
+# index's end counts as on the index, not beyond it. A load point of a three-state table is the
+# sum of two rounded numbers.
+EDGE = 1e-5
 
 
 class CompareError(RuntimeError):
@@ -55,7 +63,7 @@ class Side:
     area: float
     leakage: float
     library: liberty.Group
-    counts_own_capacitance: bool
+    energy_unit: float = None
     arcs: dict = field(default_factory=dict)
     whens: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
@@ -102,6 +110,20 @@ def power_unit(library_group):
     return scale * POWER_UNITS[unit]
 
 
+def energy_unit(library_group):
+    """An internal_power table's unit in fJ, the library's voltage unit times its capacitive load unit."""
+    volts = library_group.get("voltage_unit")
+    load = library_group.complex.get("capacitive_load_unit")
+    try:
+        number = volts.rstrip("mV")
+        voltage = float(number) * VOLTAGE_UNITS[volts[len(number):]]
+        amount, unit = load[0]
+        return voltage * float(amount) * CAPACITANCE_UNITS[unit.lower()]
+    except (AttributeError, TypeError, ValueError, KeyError):
+        raise CompareError(f"library {library_group.name}: cannot read the voltage_unit '{volts}' and the "
+                           f"capacitive_load_unit {load}, which make the unit of energy") from None
+
+
 def when_states(when, side):
     """The side states in which a `when` holds, with Liberty's * and + read as & and |."""
     try:
@@ -111,7 +133,7 @@ def when_states(when, side):
         raise CompareError(f"when '{when}': {error}") from None
 
 
-def read_side(liberty_path, lef_path, cell, corner, counts_own_capacitance=False):
+def read_side(liberty_path, lef_path, cell, corner):
     library_group = liberty.read(liberty_path)
     for attribute, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
         value = library_group.number(attribute)
@@ -122,26 +144,32 @@ def read_side(liberty_path, lef_path, cell, corner, counts_own_capacitance=False
     if group is None:
         raise CompareError(f"{liberty_path}: no cell {cell}")
     width, height = size(lef_path, cell)
-    side = Side(cell, width * height, group.number("cell_leakage_power") * power_unit(library_group), library_group,
-                counts_own_capacitance)
+    side = Side(cell, width * height, group.number("cell_leakage_power") * power_unit(library_group), library_group)
 
+    # The internal energy of an output's edges stands beside its timing, as one more kind of arc.
     pins = group.children("pin")
     inputs = [pin.name for pin in pins if pin.get("direction") == "input"]
     for pin in pins:
-        for timing in pin.children("timing"):
+        energies = pin.children("internal_power") if pin.get("direction") == "output" else []
+        for timing in pin.children("timing") + energies:
             related = timing.get("related_pin")
             if related is None:
-                raise CompareError(f"{liberty_path}: a timing group of {cell} pin {pin.name} at line "
+                raise CompareError(f"{liberty_path}: the {timing.kind} group of {cell} pin {pin.name} at line "
                                    f"{timing.line} has no related_pin")
             when = timing.get("when")
             states = None if when is None else when_states(when, [name for name in inputs if name != related])
-            key = Key(pin.name, related, timing.get("timing_type", "combinational"), timing.get("timing_sense", ""),
-                      states)
+            if timing.kind == "internal_power":
+                key = Key(pin.name, related, "internal_power", "", states)
+            else:
+                key = Key(pin.name, related, timing.get("timing_type", "combinational"),
+                          timing.get("timing_sense", ""), states)
             if key in side.arcs:
-                raise CompareError(f"{liberty_path}: {cell} has two timing groups for {key.label(when)}")
+                raise CompareError(f"{liberty_path}: {cell} has two {timing.kind} groups for {key.label(when)}")
             side.arcs[key] = timing
             side.whens[key] = when
             side.pins[key] = pin
+    if any(key.kind == "internal_power" for key in side.arcs):
+        side.energy_unit = energy_unit(library_group)
     return side
 
 
@@ -158,7 +186,7 @@ def _bracket(index, x):
 
 
 def _outside(index, x):
-    return x < index[0] - EDGE or x > index[-1] + EDGE
+    return x < index[0] - EDGE * abs(index[0]) or x > index[-1] + EDGE * abs(index[-1])
 
 
 def interpolate(index_1, index_2, rows, x, y=None):
@@ -179,7 +207,8 @@ def interpolate(index_1, index_2, rows, x, y=None):
 def indexes(library_group, group):
     """A table's index_1, index_2, rows and the variable of each index, with the template's index
     where the table has none."""
-    template = library_group.child("lu_table_template", group.name)
+    kind = "power_lut_template" if group.kind.endswith("_power") else "lu_table_template"
+    template = library_group.child(kind, group.name)
     if template is None:
         raise CompareError(f"{group.kind} at line {group.line} names the template {group.name}, which the "
                            f"library does not have")
@@ -208,17 +237,11 @@ def read_table(library_group, group, slew, load):
 
 
 def own_capacitance(side, key, group):
-    """The output pin's own capacitance where the side's load index counts it.
-
-    The kit indexes a three-state output's tables by the load plus Z's own capacitance, rise or
-    fall as the table's edge, so its first load point is min_capacitance plus that. Our index is
-    the load alone, so both are read at the same load outside the cell."""
-    if not side.counts_own_capacitance:
-        return 0.0
+    """The output pin's own capacitance for the table's edge, which both libraries count in their
+    load index, so that both are read at the same load outside the cell. A three-state output's
+    first load point is then min_capacitance plus that capacitance."""
     pin = side.pins[key]
-    edge = "rise" if "rise" in group.kind else "fall"
-    attribute = f"{edge}_capacitance" if pin.get(f"{edge}_capacitance") is not None else "capacitance"
-    offset = pin.number(attribute) if pin.get(attribute) is not None else 0.0
+    offset = liberty.own_capacitance(pin, liberty.table_edge(group.kind))
     index_1, index_2, rows, names = indexes(side.library, group)
     if "load" in names:
         first = (index_1 if names[0] == "load" else index_2)[0]
@@ -240,22 +263,35 @@ def ratio(ours, kit):
 # comparison
 
 def figures(ours, kit, points=POINTS):
-    """Every table of every arc at the three points, matched arcs first, then each side's own."""
+    """Every table of every arc at the three points, matched arcs first, then each side's own. Delays
+    and slews are in ns, and energies in fJ."""
     keys = list(ours.arcs) + [key for key in kit.arcs if key not in ours.arcs]
+    tables = {"three_state_disable": DISABLE_FIGURES, "internal_power": (CYCLE,)}
     found = []
     for key in keys:
-        for table in DISABLE_FIGURES if key.kind == "three_state_disable" else FIGURES:
+        for table in tables.get(key.kind, FIGURES):
             for point, slew, load in points:
                 figure = Figure(key, table, point, slew, load)
                 for name, side in (("ours", ours), ("kit", kit)):
-                    timing = side.arcs.get(key)
-                    group = timing.child(table) if timing is not None else None
-                    if group is not None:
-                        setattr(figure, name, read_table(side.library, group, slew,
-                                                         load + own_capacitance(side, key, group)))
+                    setattr(figure, name, reading(side, key, table, slew, load))
                 if figure.ours is not None or figure.kit is not None:
                     found.append(figure)
     return found
+
+
+def reading(side, key, table, slew, load):
+    """One side's figure as (value, beyond the index), or None where it has no such table. An
+    energy cycle needs both edges' tables."""
+    group = side.arcs.get(key)
+    if group is None:
+        return None
+    parts = ENERGY_FIGURES if table == CYCLE else (table,)
+    tables = [group.child(part) for part in parts]
+    if any(part is None for part in tables):
+        return None
+    values = [read_table(side.library, part, slew, load + own_capacitance(side, key, part)) for part in tables]
+    scale = side.energy_unit if table == CYCLE else 1.0
+    return sum(value for value, _ in values) * scale, any(beyond for _, beyond in values)
 
 
 def nearest_kit_cell(cell):
@@ -279,7 +315,7 @@ def corners_named(text):
 def compare(cell, reference, corner, lef_folder=BUILD / "lef", liberty_folder=BUILD / "liberty"):
     name = full_name(cell)
     ours = read_side(liberty_folder / f"vtt_{corner.name}.lib", lef_folder / f"{name}.lef", name, corner)
-    kit = read_side(kit_liberty(corner), kit_lef(), reference, corner, counts_own_capacitance=True)
+    kit = read_side(kit_liberty(corner), kit_lef(), reference, corner)
     return ours, kit, figures(ours, kit)
 
 
@@ -310,13 +346,7 @@ def _ratio_text(ours, kit):
     return "no ratio" if value is None else _number(value)
 
 
-def report(ours, kit, found, corner):
-    title = f"{ours.cell} against {kit.cell} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
-    lines = [title, "", _simple_table(
-        ["Figure", ours.cell, kit.cell, "Ours/kit"],
-        [["area um2", _number(ours.area), _number(kit.area), _ratio_text((ours.area,), (kit.area,))],
-         ["leakage nW", _number(ours.leakage), _number(kit.leakage), _ratio_text((ours.leakage,), (kit.leakage,))]])]
-
+def _rows(ours, kit, found):
     rows = []
     beyond_any = False
     for figure in found:
@@ -326,11 +356,50 @@ def report(ours, kit, found, corner):
         beyond_any = beyond_any or ours_beyond or kit_beyond
         rows.append([figure.key.label(when), figure.table, figure.point, f"{figure.slew:g}", f"{figure.load:g}",
                      ours_text, kit_text, _ratio_text(figure.ours, figure.kit)])
-    if not rows:
+    return rows, beyond_any
+
+
+def own_charge(ours, energies, vdd):
+    """A line for each of our outputs with a capacitance of its own, whose charge our internal
+    energy keeps and a timer counts again in the switching power of the output's net."""
+    lines = []
+    for output in dict.fromkeys(figure.key.output for figure in energies if figure.ours is not None):
+        pin = next(pin for key, pin in ours.pins.items() if key.output == output)
+        capacitance = liberty.own_capacitance(pin, "rise") + liberty.own_capacitance(pin, "fall")
+        if capacitance > 0:
+            lines.append(f"Our internal energy of {output} keeps the charge of its own "
+                         f"{capacitance / 2 * 1e3:.3g} fF, which a timer counts again in the switching power of "
+                         f"its net, about {capacitance / 2 * vdd ** 2 * 1e3:.3g} fJ a cycle.")
+    return lines
+
+
+def report(ours, kit, found, corner):
+    title = f"{ours.cell} against {kit.cell} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
+    lines = [title, "", _simple_table(
+        ["Figure", ours.cell, kit.cell, "Ours/kit"],
+        [["area um2", _number(ours.area), _number(kit.area), _ratio_text((ours.area,), (kit.area,))],
+         ["leakage nW", _number(ours.leakage), _number(kit.leakage), _ratio_text((ours.leakage,), (kit.leakage,))]])]
+
+    timing = [figure for figure in found if figure.key.kind != "internal_power"]
+    energies = [figure for figure in found if figure.key.kind == "internal_power"]
+    if not found:
         return "\n".join(lines + ["", "Neither cell has a timing arc."]) + "\n"
-    lines += ["", _simple_table(["Arc", "Table", "Point", "Slew ns", "Load pF", "Ours ns", "Kit ns", "Ours/kit"], rows)]
-    if any(figure.key.kind == "three_state_disable" for figure in found):
-        lines += ["", "A disable leaves the output floating, so its transition tables are not compared."]
+    beyond_any = False
+    if timing:
+        rows, beyond = _rows(ours, kit, timing)
+        beyond_any = beyond_any or beyond
+        lines += ["", _simple_table(["Arc", "Table", "Point", "Slew ns", "Load pF", "Ours ns", "Kit ns", "Ours/kit"],
+                                    rows)]
+        if any(figure.key.kind == "three_state_disable" for figure in timing):
+            lines += ["", "A disable leaves the output floating, so its transition tables are not compared."]
+    if energies:
+        rows, beyond = _rows(ours, kit, energies)
+        beyond_any = beyond_any or beyond
+        lines += ["", _simple_table(["Arc", "Energy", "Point", "Slew ns", "Load pF", "Ours fJ", "Kit fJ", "Ours/kit"],
+                                    rows)]
+        notes = own_charge(ours, energies, corner.vdd)
+        if notes:
+            lines += ["", " ".join(notes)]
     if beyond_any:
         lines += ["", "A figure marked * lies beyond its table's index and is extrapolated linearly from the "
                       "two outermost points, as static timing does."]

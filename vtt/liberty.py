@@ -178,6 +178,25 @@ def table(group):
     return index_1, index_2, rows
 
 
+def own_capacitance(pin, edge):
+    """An output pin's own capacitance for its rising or falling edge, 0 where it has none. A timer
+    counts it in the load of the pin's net, so a table of that edge is indexed by the load outside
+    the cell plus this."""
+    for attribute in (f"{edge}_capacitance", "capacitance"):
+        if pin.get(attribute) is not None:
+            return pin.number(attribute)
+    return 0.0
+
+
+def table_edge(kind):
+    """The output edge of a delay, transition or power table."""
+    if kind.startswith("cell_rise") or kind.startswith("rise_"):
+        return "rise"
+    if kind.startswith("cell_fall") or kind.startswith("fall_"):
+        return "fall"
+    raise LibertyError(f"a {kind} table has no output edge")
+
+
 # writing
 
 def number(value):

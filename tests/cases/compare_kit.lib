@@ -2,10 +2,18 @@
    capacitance, rise or fall as the table's edge, and the mux has a default S arc. */
 library (kit_small) {
   leakage_power_unit : "1pW";
+  voltage_unit : "1V";
+  capacitive_load_unit (1000, ff);
   nom_voltage : 1.2;
   nom_temperature : 25;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3");
+    index_2 ("0.001, 0.101");
+  }
+  power_lut_template (POWER_2x2) {
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.3");
     index_2 ("0.001, 0.101");
@@ -38,6 +46,19 @@ library (kit_small) {
           index_1 ("0.1, 0.3");
           index_2 ("0.008, 0.108");
           values ("5, 6", "7, 8");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.005, 0.105");
+          values ("0.002, 0.004", "0.006, 0.008");
+        }
+        fall_power (POWER_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.008, 0.108");
+          values ("0.001, 0.002", "0.003, 0.004");
         }
       }
     }

@@ -1,4 +1,5 @@
-/* One three-state driver on the characteriser's index, for the Verilog generator. The specify
+/* One three-state driver on the characteriser's index, for the Verilog generator. Its tables are
+   indexed by the whole load, the kit's loads plus Z's own 2 fF rising and 3 fF falling. The specify
    point, slew index 3 and load index 3, holds distinct values in every table. */
 library (tristate) {
   time_unit : "1ns";
@@ -17,14 +18,16 @@ library (tristate) {
       direction : output;
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.002;
+      capacitance : 0.0025;
+      rise_capacitance : 0.002;
+      fall_capacitance : 0.003;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.003, 0.0254, 0.041, 0.0668, 0.11, 0.182, 0.302");
           values ("1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6", \
                   "2, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6", \
                   "3, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6", \
@@ -35,7 +38,7 @@ library (tristate) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.004, 0.0264, 0.042, 0.0678, 0.111, 0.183, 0.303");
           values ("11, 11.1, 11.2, 11.3, 11.4, 11.5, 11.6", \
                   "12, 12.1, 12.2, 12.3, 12.4, 12.5, 12.6", \
                   "13, 13.1, 13.2, 13.3, 13.4, 13.5, 13.6", \
@@ -51,7 +54,7 @@ library (tristate) {
         timing_type : three_state_enable;
         cell_rise (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.003, 0.0254, 0.041, 0.0668, 0.11, 0.182, 0.302");
           values ("21, 21.1, 21.2, 21.3, 21.4, 21.5, 21.6", \
                   "22, 22.1, 22.2, 22.3, 22.4, 22.5, 22.6", \
                   "23, 23.1, 23.2, 23.3, 23.4, 23.5, 23.6", \
@@ -62,7 +65,7 @@ library (tristate) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.004, 0.0264, 0.042, 0.0678, 0.111, 0.183, 0.303");
           values ("31, 31.1, 31.2, 31.3, 31.4, 31.5, 31.6", \
                   "32, 32.1, 32.2, 32.3, 32.4, 32.5, 32.6", \
                   "33, 33.1, 33.2, 33.3, 33.4, 33.5, 33.6", \

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, with the kit under `$PDK_ROOT`, two co
 
 ```
 make cells     # every cell's GDS, LEF and extracted netlist, in parallel
-make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, Verilog, the kit comparison, the block, then signoff run
+make test      # installs what is missing, unit tests, cells, driver arrays, Liberty, the three-state checks, Verilog, the kit comparison, the block, then signoff run
 ```
 
 `make cells CELLS='inv_1 tap_1'` builds only the named cells, each in its own run folder under `build/cells/`. Generators write only under `build/`.
@@ -23,14 +23,19 @@ make verilog               # build/verilog/vtt_NAME.v
 make views                 # copies LEF, Liberty and Verilog into lef/, liberty/ and verilog/
 ```
 
-`python -m vtt.compare` puts a cell beside the kit's nearest cell, with area, delay and output slew at three table points, and leakage, each as a ratio ours over kit. The "Comparison with the kit" document explains how it reads both libraries and holds the tables for every drawn cell that has a kit match:
+`python -m vtt.compare` puts a cell beside the kit's nearest cell, with area, delay and output slew at three table points, the internal energy of a rise and a fall at the same points, and leakage, each as a ratio ours over kit. The "Comparison with the kit" document explains how it reads both libraries and holds the tables for every drawn cell that has a kit match:
 
 ```
 python -m vtt.compare ebufn_2 --ref sg13g2_ebufn_2 --corner typ,slow
 make compare               # every drawn cell with a kit match, typ and slow
 ```
 
-Sign-off fails when a committed view differs from a fresh build. The three-state drivers `vtt_ebufn_2` and `vtt_ebufnft_2` have their enable and disable arcs in the Liberty and a `bufif0` in their Verilog models, and the "Characterisation" document says what a disable delay means for them.
+Sign-off fails when a committed view differs from a fresh build. The three-state drivers `vtt_ebufn_2` and `vtt_ebufnft_2` have their enable and disable arcs in the Liberty and a `bufif0` in their Verilog models, and the "Characterisation" document says what a disable delay means for them. As in the kit, the tables of Z are indexed by the whole load, the load outside the cell plus Z's own capacitance, which a timer counts in the net. Sign-off's `arcs` check loads Z with that index on top of the extracted Z, so its items for the two drivers stand in `signoff/pending` as `tool:` rows, and `make tristate` checks the tables in their place:
+
+```
+python -m vtt.tristate     # one point of every Z delay and slew table against a direct ngspice run
+python -m vtt.timer        # each driver in OpenSTA from port to port at two loads against ngspice
+```
 
 A bench runs on a cell's extracted netlist and prints a table of its figures and of each device's gate voltages, then each figure as `name = value`:
 
@@ -78,7 +83,7 @@ The specification's limits and corners are in `signoff/vtt.limits.toml`, a locke
 |---|---|
 | `tech/template.yaml` | the row template that every generator reads |
 | `cells/` | the cell list `library.yaml`, and per cell a CDL schematic and a layout source |
-| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, the model writer `verilog`, the kit comparison `compare`, and the block's flow `block` with its synthesis check `synth` and placement check `placement` |
+| `vtt/` | generators (`magic`, `layout`, `frame`, `lef`, `build`), the benches `sim`, the SPICE and CDL reader `spice`, the ngspice runner `ngspice`, the drawn island reader `island`, the characteriser `char` with its function arcs `arcs`, ngspice decks `decks` and readings `measure`, the checks of the three-state tables `tristate` and `timer`, the model writer `verilog`, the kit comparison `compare`, and the block's flow `block` with its synthesis check `synth` and placement check `placement` |
 | `lef/`, `liberty/`, `verilog/` | committed LEF, Liberty and Verilog views, made by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `block/` | the block's RTL, Yosys script and techmap, flow configuration, hooks and platform sources |
