@@ -97,7 +97,7 @@ def test_the_energy_of_a_cycle_with_each_edge_at_the_load_plus_its_own_capacitan
     ours, kit = sides()
     [cycle] = [figure for figure in compare.figures(ours, kit, POINT) if figure.key.kind == "internal_power"]
 
-    # by hand: both sides at a share of 0.49 of their load step and half the slew step, ours
+    # from the two tables: both sides at a share of 0.49 of their load step and half the slew step, ours
     # 24.9 rising and 64.9 falling in pJ, the kit 4.98 and 2.49 in units of 1000 fF times 1 V
     assert cycle.table == "rise plus fall"
     assert cycle.ours == (approx(89.8), False) and cycle.kit == (approx(7.47), False)

@@ -1,21 +1,16 @@
 """Times each three-state driver in OpenSTA on paths from input port to output port, as a block uses
 it, and compares each path's delay with a direct ngspice run of the extracted cell at that load."""
 
-import argparse
 import re
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from vtt import ROOT, BenchError, full_name, library, liberty, logic, ngspice, spice
-from vtt.arcs import CharError
-from vtt.compare import CompareError, corners_named
-from vtt.tristate import (FLOOR, LIBERTY, SHARE, CheckError, agrees, cell_edges, run_edge, slowest, three_state_cells,
-                          thresholds)
+from vtt import ROOT, liberty, ngspice, spice
+from vtt.tristate import CheckError, agrees, cell_edges, command, run_edge, slowest, thresholds
 
 RUNS = ROOT / "build" / "timer"
 INSTANCE = "driver"
@@ -198,28 +193,12 @@ def report(found):
     return "\n".join(lines)
 
 
+def time_cells(infos, corner, liberty_path, jobs=1):
+    return [path for info in infos for path in time_cell(info, corner, liberty_path, jobs)]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vtt.timer", description=__doc__)
-    parser.add_argument("cells", nargs="*", help="cells to time (default: every drawn cell with a three-state output)")
-    parser.add_argument("--corner", default=None, help="corners, comma-separated (default: every corner)")
-    parser.add_argument("--jobs", type=int, default=1)
-    args = parser.parse_args(argv)
-    started = time.monotonic()
-    try:
-        infos = [library.cell(full_name(name)) for name in args.cells] if args.cells else three_state_cells()
-        found = []
-        for corner in corners_named(args.corner or ",".join(ngspice.corners())):
-            for info in infos:
-                found += time_cell(info, corner, LIBERTY / f"vtt_{corner.name}.lib", args.jobs)
-    except (CheckError, CompareError, CharError, BenchError, liberty.LibertyError, library.LibraryError,
-            logic.LogicError, OSError) as error:
-        print(f"vtt.timer: {error}", file=sys.stderr)
-        return 2
-    print(report(found))
-    passed = sum(path.passed for path in found)
-    print(f"vtt.timer: {passed} of {len(found)} paths agree with ngspice within {SHARE * 100:g} % or "
-          f"{FLOOR * 1e12:g} ps, in {time.monotonic() - started:.0f} s")
-    return 0 if passed == len(found) else 1
+    return command("vtt.timer", __doc__, time_cells, report, "paths", argv)
 
 
 if __name__ == "__main__":

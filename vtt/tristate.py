@@ -340,8 +340,14 @@ def three_state_cells():
             if info.drawn and "tristate" in info.pins.values()]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vtt.tristate", description=__doc__)
+ERRORS = (CheckError, CompareError, CharError, BenchError, liberty.LibertyError, library.LibraryError,
+          logic.LogicError, OSError)
+
+
+def command(prog, description, run, write, noun, argv=None):
+    """The command line of a check against ngspice: the cells and corners to run, a report, and a
+    last line that counts what agreed."""
+    parser = argparse.ArgumentParser(prog=f"python -m {prog}", description=description)
     parser.add_argument("cells", nargs="*", help="cells to check (default: every drawn cell with a three-state output)")
     parser.add_argument("--corner", default=None, help="corners, comma-separated (default: every corner)")
     parser.add_argument("--jobs", type=int, default=1)
@@ -351,16 +357,19 @@ def main(argv=None):
         infos = [library.cell(full_name(name)) for name in args.cells] if args.cells else three_state_cells()
         found = []
         for corner in corners_named(args.corner or ",".join(ngspice.corners())):
-            found += check(infos, corner, LIBERTY / f"vtt_{corner.name}.lib", args.jobs)
-    except (CheckError, CompareError, CharError, BenchError, liberty.LibertyError, library.LibraryError,
-            logic.LogicError, OSError) as error:
-        print(f"vtt.tristate: {error}", file=sys.stderr)
+            found += run(infos, corner, LIBERTY / f"vtt_{corner.name}.lib", args.jobs)
+    except ERRORS as error:
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
-    print(report(found))
-    passed = sum(point.passed for point in found)
-    print(f"vtt.tristate: {passed} of {len(found)} table points agree with ngspice within "
-          f"{SHARE * 100:g} % or {FLOOR * 1e12:g} ps, in {time.monotonic() - started:.0f} s")
+    print(write(found))
+    passed = sum(item.passed for item in found)
+    print(f"{prog}: {passed} of {len(found)} {noun} agree with ngspice within {SHARE * 100:g} % or "
+          f"{FLOOR * 1e12:g} ps, in {time.monotonic() - started:.0f} s")
     return 0 if passed == len(found) else 1
+
+
+def main(argv=None):
+    return command("vtt.tristate", __doc__, check, report, "table points", argv)
 
 
 if __name__ == "__main__":
