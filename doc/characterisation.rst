@@ -219,10 +219,11 @@ the net's capacitance in the timer's report must be the load plus Z's capacitanc
      - 32 of 32 within the bar
      - -2.0 %, ``vtt_ebufnft_2`` A falling to Z falling at 23.4 fF, typ and slow
 
-These figures are from ``make tristate`` on the committed Liberty of this change. On the
-Liberty written before this change, whose Z tables were indexed by the load outside the cell,
-the timer's delays of ``vtt_ebufnft_2`` at typ were 6.5 to 11 % above ngspice, and every path
+These figures are from ``make tristate`` on the Liberty committed with this document. On the
+typical Liberty of commit f94b95d, whose Z tables were indexed by the load outside the cell,
+``vtt.timer`` read the delays of ``vtt_ebufnft_2`` 6.5 to 11 % above ngspice, and every path
 failed at both loads.
+
 The fault ``enable_tables_old_index`` (``tests/faults/enable_tables_old_index.patch``) writes
 only the enable tables of Z on the old index, characterises ``vtt_ebufnft_2`` at typ in
 sign-off's copy, and must make ``vtt.tristate`` fail on the enable. A run of the patch on a copy
@@ -231,8 +232,8 @@ of the project read the four enable tables 9.2 to 37 % off and left the data arc
 The A to Z fall of ``vtt_ebufnft_2`` reads about 2 % faster in the table than in a run that
 starts from the DC state. The characteriser's deck lets A fall one window after it rose, and
 by then the node between MN1 and MN2 has charged only to 0.80 V, against 1.03 V at DC and
-0.95 V 100 ns after the rise, so MN2 has less to discharge. A direct run at 23.4 fF and
-0.0966 ns gave 180.8 ps one nanosecond after a rise and 184.7 ps from DC. A driver that has
+0.95 V 100 ns after the rise. A direct run of the extracted cell at 23.4 fF and 0.0966 ns gave
+180.8 ps one nanosecond after a rise, 183.4 ps 100 ns after it, and 184.7 ps from DC. A driver that has
 held Z high for long is therefore slower than its table by that much, within sign-off's bar.
 
 Run time

@@ -36,7 +36,8 @@ def test_the_arrival_and_the_net_of_each_path():
     assert [(path.timer_ns, path.net_pf) for path in found] == [(0.225597, 0.032694), (0.181058, 0.032694)]
 
 
-@pytest.mark.parametrize("net, counted", [("0.032694", True), ("0.023400", False), ("0.041988", False)])
+@pytest.mark.parametrize("net, counted", [("0.032694", True), ("0.0326945", True), ("0.032696", False),
+                                          ("0.023400", False), ("0.041988", False)])
 def test_a_net_without_the_own_capacitance_or_with_it_twice_fails(net, counted):
     found = two_paths()
     timer.read_report(REPORT.read_text().replace("0.032694", net), "vtt_ebufnft_2", found)

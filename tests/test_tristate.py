@@ -64,12 +64,32 @@ def test_an_output_that_moves_before_the_input_fails(typical, tmp_path):
         run(typical, ENABLE_HIGH, tmp_path, ungated)
 
 
-def test_an_output_that_never_settles_fails(typical, tmp_path):
-    # a 10 kOhm divider to VSS holds Z a third of the way short of VDD
-    divided = tmp_path / "divided.spice"
-    divided.write_text(rc_driver.NETLIST.read_text().replace("cz Z VSS 5f", "cz Z VSS 5f\nrdivide Z VSS 20k"))
-    with pytest.raises(CheckError, match="has not settled within 2 % of its rail"):
+def with_resistor(tmp_path, line):
+    path = tmp_path / "resistor.spice"
+    path.write_text(rc_driver.NETLIST.read_text().replace("cz Z VSS 5f", f"cz Z VSS 5f\n{line}"))
+    return path
+
+
+@pytest.mark.parametrize("ohms, settles", [("656k", True), ("390k", False)])
+def test_an_output_just_short_of_its_rail_has_not_settled(typical, tmp_path, ohms, settles):
+    # with 10 kOhm up, a divider to VSS holds Z 1.5 % or 2.5 % short of VDD
+    divided = with_resistor(tmp_path, f"rdivide Z VSS {ohms}")
+    if settles:
         run(typical, RISE, tmp_path, divided)
+    else:
+        with pytest.raises(CheckError, match="has not settled within 2 % of its rail"):
+            run(typical, RISE, tmp_path, divided)
+
+
+@pytest.mark.parametrize("ohms, holds", [("116k", True), ("69.5k", False)])
+def test_an_output_that_moves_just_past_its_rail_before_the_input_fails(typical, tmp_path, ohms, holds):
+    # a resistor to VDD charges Z, off and on 28.4 fF, by 1.5 % or 2.5 % during the 50 ps lead
+    leaking = with_resistor(tmp_path, f"rleak Z VDD {ohms}")
+    if holds:
+        run(typical, ENABLE_HIGH, tmp_path, leaking)
+    else:
+        with pytest.raises(CheckError, match="the output has moved to .* before the input"):
+            run(typical, ENABLE_HIGH, tmp_path, leaking)
 
 
 def test_a_garbled_netlist_fails(typical, tmp_path):
