@@ -219,7 +219,8 @@ the net's capacitance in the timer's report must be the load plus Z's capacitanc
      - 32 of 32 within the bar
      - -2.0 %, ``vtt_ebufnft_2`` A falling to Z falling at 23.4 fF, typ and slow
 
-These figures are from ``make tristate`` on the Liberty committed with this document. On the
+These figures are from ``make tristate`` on the Liberty committed with this document. In the
+run of ``make test`` at commit 8bdf3b6 under ``taskset -c 0,1``, the stage took 34 s on two cores. On the
 typical Liberty of commit f94b95d, whose Z tables were indexed by the load outside the cell,
 ``vtt.timer`` read the delays of ``vtt_ebufnft_2`` 6.5 to 11 % above ngspice, and every path
 failed at both loads.
