@@ -495,7 +495,8 @@ def test_a_garbled_netlist_fails_the_enable_deck(typical, tmp_path):
                                     header, text, corner.vdd, tmp_path)
 
 
-def test_the_liberty_of_a_three_state_driver():
+def driver_liberty():
+    """The Liberty cell that the writer makes of a driver model with Z's capacitance 2 fF rising and 3 fF falling."""
     inputs, outputs = arcs.functions(library.cell("ebufn_2"))
     rows = [Row(Arc("Z", "A", (("TE_B", False),), True), index, rise=[edge(1e-10)] * len(decks.LOADS),
                 fall=[edge(1e-10)] * len(decks.LOADS), windows=[1e-9] * len(decks.LOADS))
@@ -511,7 +512,11 @@ def test_the_liberty_of_a_three_state_driver():
     writer.open("library", "case")
     char.write_cell(writer, model)
     writer.close()
-    cell = liberty.parse(writer.text()).child("cell", "vtt_ebufn_2")
+    return liberty.parse(writer.text()).child("cell", "vtt_ebufn_2")
+
+
+def test_the_liberty_of_a_three_state_driver():
+    cell = driver_liberty()
 
     pin = cell.child("pin", "Z")
     assert (pin.get("function"), pin.get("three_state")) == ("A", "TE_B")
@@ -535,21 +540,7 @@ def test_the_liberty_of_a_three_state_driver():
 
 
 def test_the_tables_of_a_three_state_output_are_indexed_by_the_whole_load():
-    inputs, outputs = arcs.functions(library.cell("ebufn_2"))
-    rows = [Row(Arc("Z", "A", (("TE_B", False),), True), index, rise=[edge(1e-10)] * len(decks.LOADS),
-                fall=[edge(1e-10)] * len(decks.LOADS)) for index in range(len(decks.SLEWS))]
-    switch_rows = [SwitchRow(switch, index, enable=[edge(2e-10)] * len(decks.LOADS),
-                             disable=[Edge(None, None, 4e-15, 1e-15)] * len(decks.LOADS))
-                   for switch in (SENDS_LOW, SENDS_HIGH) for index in range(len(decks.SLEWS))]
-    leakage = [(state, 1e-10) for state in logic.states(inputs)]
-    model = char.Model("vtt_ebufn_2", "row", 16.128, inputs, outputs, leakage, rows, {}, switch_rows,
-                       {SENDS_LOW: [1e-11] * len(decks.SLEWS), SENDS_HIGH: [5e-11] * len(decks.SLEWS)},
-                       {"Z": (2e-15, 3e-15)})
-    writer = liberty.Writer()
-    writer.open("library", "case")
-    char.write_cell(writer, model)
-    writer.close()
-    pin = liberty.parse(writer.text()).child("cell", "vtt_ebufn_2").child("pin", "Z")
+    pin = driver_liberty().child("pin", "Z")
     assert pin.number("min_capacitance") == decks.LOADS[0]
 
     # the decks' loads outside the cell plus Z's own 2 fF rising and 3 fF falling, in every table

@@ -70,26 +70,20 @@ def with_resistor(tmp_path, line):
     return path
 
 
-@pytest.mark.parametrize("ohms, settles", [("656k", True), ("390k", False)])
-def test_an_output_just_short_of_its_rail_has_not_settled(typical, tmp_path, ohms, settles):
-    # with 10 kOhm up, a divider to VSS holds Z 1.5 % or 2.5 % short of VDD
-    divided = with_resistor(tmp_path, f"rdivide Z VSS {ohms}")
-    if settles:
-        run(typical, RISE, tmp_path, divided)
+@pytest.mark.parametrize("line, edge, match", [
+    ("rdivide Z VSS 656k", RISE, None),
+    ("rdivide Z VSS 390k", RISE, "has not settled within 2 % of its rail"),
+    ("rleak Z VDD 116k", ENABLE_HIGH, None),
+    ("rleak Z VDD 69.5k", ENABLE_HIGH, "the output has moved to .* before the input")])
+def test_an_output_just_inside_and_just_past_two_percent_of_its_rail(typical, tmp_path, line, edge, match):
+    # With 10 kOhm up, the divider to VSS holds Z 1.5 % or 2.5 % short of VDD at the end. The
+    # resistor to VDD charges Z, off and on 28.4 fF, by 1.5 % or 2.5 % during the 50 ps lead.
+    netlist = with_resistor(tmp_path, line)
+    if match is None:
+        run(typical, edge, tmp_path, netlist)
     else:
-        with pytest.raises(CheckError, match="has not settled within 2 % of its rail"):
-            run(typical, RISE, tmp_path, divided)
-
-
-@pytest.mark.parametrize("ohms, holds", [("116k", True), ("69.5k", False)])
-def test_an_output_that_moves_just_past_its_rail_before_the_input_fails(typical, tmp_path, ohms, holds):
-    # a resistor to VDD charges Z, off and on 28.4 fF, by 1.5 % or 2.5 % during the 50 ps lead
-    leaking = with_resistor(tmp_path, f"rleak Z VDD {ohms}")
-    if holds:
-        run(typical, ENABLE_HIGH, tmp_path, leaking)
-    else:
-        with pytest.raises(CheckError, match="the output has moved to .* before the input"):
-            run(typical, ENABLE_HIGH, tmp_path, leaking)
+        with pytest.raises(CheckError, match=match):
+            run(typical, edge, tmp_path, netlist)
 
 
 def test_a_garbled_netlist_fails(typical, tmp_path):
