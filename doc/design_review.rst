@@ -349,3 +349,8 @@ drivers" gives under "Power-up in the cold", and stands in ``signoff/pending`` a
        load's CV2 alone, and the documents say so.
      - The "Characterisation" document, and the line that ``vtt.compare`` prints under its
        energy table, checked against 2 fF at 1.2 V in ``tests/test_compare.py``.
+   * - 29
+     - A floating switched-off VDD charges through MP1 on bus edges, and a driver with TE_B
+       low then pulls on the bus.
+     - The operating conditions hold it at 0 V.
+     - None, since every bench drives VDD from a source.

@@ -181,7 +181,8 @@ def test_a_garbled_bench_report_fails(benches, change, match):
 
 def test_the_failsafe_page_states_its_conditions_and_names_each_run(benches):
     text = datasheet.page(datasheet_reading.read_sheet("ebufnft_2"))
-    assert row(text, "VDD off") == ["VDD off", "0 to 1.32 V", "0 to 1.40 V"]
+    assert row(text, "VDD off, held at 0 V") == ["VDD off, held at 0 V", "0 to 1.32 V", "0 to 1.40 V"]
+    assert "A VDD that is switched off must be held at 0 V." in text
     assert "TE_B must be held high through every ramp of VDD" in text
     assert row(text, "`--bench failsafe --bus 1.32 --corner slow`", "slow") == [
         "`--bench failsafe --bus 1.32 --corner slow`", "slow", "0.117 nA", "below 0.1 nA", "118 nA",

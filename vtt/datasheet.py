@@ -27,7 +27,9 @@ PRINTERS = {"ivdd_na": current, "ibus_na": current, "powerup_ibus_ua": lambda va
 
 # The failsafe drivers' operating conditions, which the architecture asks every such page to state
 OPERATING_CONDITIONS = (("VDD at 1.20 V", "0 to 1.44 V", "0 to 1.44 V"),
-                        ("VDD off", "0 to 1.32 V", "0 to 1.40 V"))
+                        ("VDD off, held at 0 V", "0 to 1.32 V", "0 to 1.40 V"))
+HELD_RAIL = ("A VDD that is switched off must be held at 0 V. Bus edges charge a floating rail through the driver, "
+             "and once it has risen, a driver whose TE_B is low pulls on the bus.")
 KIND_TEXT = {"tap": "ties the row's NWell to VDD and the substrate to VSS. It has no logic and no timing arcs",
              "fill": "fills a gap in a row. It has no devices, no logic and no timing arcs"}
 DIRECTIONS = {"input": "input", "output": "output", "tristate": "three-state output", "inout": "bidirectional"}
@@ -251,10 +253,12 @@ def unpowered_bus(sheet):
             row.append(PRINTERS[name](run.figures[name]) if name in needed(run, sheet.has_well) else "n/a")
         rows.append(row)
     if sheet.has_well:
-        lines = [f"{sheet.name} is failsafe within these operating conditions, which its benches judge. TE_B must "
-                 f"be held high through every ramp of VDD while another domain can drive the bus, because with TE_B "
-                 f"low the driver is enabled as soon as VDD rises and pulls the held bus down.", "",
-                 table(["Condition", "Bus, DC", "Bus, transient"], [list(row) for row in OPERATING_CONDITIONS])]
+        # The table comes first and its text after it, because a paragraph on each side takes the
+        # failsafe drivers' pages past one A4 page.
+        lines = [table(["Condition", "Bus, DC", "Bus, transient"], [list(row) for row in OPERATING_CONDITIONS]), "",
+                 f"{sheet.name} is failsafe within the operating conditions above, which its benches judge. "
+                 f"{HELD_RAIL} For the same reason, TE_B must be held high through every ramp of VDD while another "
+                 f"domain can drive the bus."]
     else:
         leak = {run.corner: run.figures["ivdd_na"] for run in sheet.runs
                 if run.bench == "failsafe" and abs(run.bus - FAILSAFE_LEVELS[0]) < 1e-9}

@@ -1,6 +1,6 @@
 # VTT
 
-VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
+VTT is a dense standard-cell library for the IHP SG13G2 kit, on a 3.36 um template at 1.2 V. Its central cells are failsafe tri-state drivers for buses that cross switchable power domains: with their own VDD off and held at 0 V, and another domain holding the bus at 1.2 V, they must draw nanoamperes from the bus, where the kit's `sg13g2_ebufn_2` draws about 29 mA into its dead rail (tt, 25 C, as measured for "VTT cell library architecture"). The driver follows the floating N-well buffer of "A Low Noise and Reliable CMOS I/O Buffer for Mixed Low Voltage Applications" (section 3), re-sized for `sg13_lv_nmos` and `sg13_lv_pmos`.
 
 Every cell is drawn by our own generators. Magic draws single transistors with the kit's device generators, `klayout.db` places them on the template in `tech/template.yaml` and wires them, and the LEF abstract is written from the resulting GDS. Cells with series stacks and shared diffusion, such as our conventional tri-state driver `vtt_ebufn_2`, are drawn as diffusion strips by `vtt.layout` itself, as the "Row template" document explains under "Shared diffusion". The failsafe driver `vtt_ebufnft_2` is a double-height cell whose PMOS stand on a floating NWell island, drawn on the island frame of `vtt.frame` and described in the "vtt_ebufnft_2" document, and sized in the "Sizing of the failsafe drivers" document, which also sizes `vtt_ebufnft_4`, the same circuit at four times drive, whose layout the "vtt_ebufnft_4" document describes. A small block of failsafe drivers and a mux tree is placed and routed with OpenROAD, as the document "The routed block" describes. `signoff/pending` lists every part that is not built yet.
 
@@ -69,7 +69,9 @@ The failsafe drivers hold these operating conditions, which their benches judge.
 | Condition | Bus, DC | Bus, transient |
 |---|---|---|
 | VDD at 1.2 V | 0 to 1.44 V | 0 to 1.44 V |
-| VDD off | 0 to 1.32 V | 0 to 1.40 V |
+| VDD off, held at 0 V | 0 to 1.32 V | 0 to 1.40 V |
+
+A VDD that is switched off must be held at 0 V. Bus edges charge a floating rail through the driver, and once it has risen, a driver whose TE_B is low pulls on the bus.
 
 TE_B must be held high through every ramp of our VDD while another domain can drive the bus. With TE_B at 0 V the driver is enabled as soon as VDD rises and pulls the held bus down, which the sizing study shows.
 

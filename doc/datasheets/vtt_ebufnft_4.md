@@ -72,12 +72,12 @@ The leakage is the mean over the Liberty's leakage states and the worst of them.
 
 ## Unpowered bus
 
-vtt_ebufnft_4 is failsafe within these operating conditions, which its benches judge. TE_B must be held high through every ramp of VDD while another domain can drive the bus, because with TE_B low the driver is enabled as soon as VDD rises and pulls the held bus down.
-
 | Condition | Bus, DC | Bus, transient |
 |---|---|---|
 | VDD at 1.20 V | 0 to 1.44 V | 0 to 1.44 V |
-| VDD off | 0 to 1.32 V | 0 to 1.40 V |
+| VDD off, held at 0 V | 0 to 1.32 V | 0 to 1.40 V |
+
+vtt_ebufnft_4 is failsafe within the operating conditions above, which its benches judge. A VDD that is switched off must be held at 0 V. Bus edges charge a floating rail through the driver, and once it has risen, a driver whose TE_B is low pulls on the bus. For the same reason, TE_B must be held high through every ramp of VDD while another domain can drive the bus.
 
 | Run | Corner | VDD current | Bus current | Power-up bus current | WELL margin | WELL dip | Stress, DC | Stress, peak |
 |---|---|---|---|---|---|---|---|---|
